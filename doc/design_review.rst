@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given
+only the requirements and the plan. They worked cases through by hand and reported faults that
+they could show. A second reading of the plan and the specification added three cases (C1 to C3).
+The table keeps each failing case, what was done about it, and the test or run that now covers it.
+Figures quoted here come from the sign-off run whose table is in README.md, unless a study is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - An nfet weak-inversion auxiliary on the shared node ``so`` gains only 2 to 3 dB of IM3,
+       because it adds second-order current of the main follower's sign and the composite cubic
+       a3 = g3 - (4/3) g2^2 [...] barely moves.
+     - serious
+     - Confirmed on the whole chain while M3 ran at low overdrive (25 fingers, 48 uA/um): the
+       nfet auxiliary gave under 2 dB. The cross term scales with M3's g2/g1, so M3 now runs at
+       high overdrive (10 fingers at 6.2 mA), where the same nfet auxiliary gives 23 dB at tt in the whole LNA.
+       The pfet auxiliary of the plan was studied too and dropped (C1).
+     - ``study/aux_type.py`` and its plot; rows im3_improvement, im3_improvement_mismatch
+   * - R2
+     - A diode-connected copy of M5 sits at Vds = Vgs while M5 sits near the supply; DIBL at
+       L = 0.15 um makes I5 about 1.85 times the copy's scaled current.
+     - serious
+     - The copy M5c has its drain on vdd like M5, its gate on the same filtered node, and its
+       source held at the replica of ``so`` by an OTA loop; the loop's inputs are lifted by
+       matched pfet followers. Measured ratio error 0.1 % at tt and 2.6 % at ff_hot.
+     - row replica_ratio (bench replica, .op, every corner)
+   * - R3
+     - S21 lands at 8.8 to 10 dB, not 12, once body effect and the coupling divider are counted.
+     - serious
+     - M3 sits in an isolated p-well tied to ``so`` (no body effect). The high-overdrive M3 that
+       R1 needs costs follower gain, so S21 is the tightest row; see the closing figures.
+     - row s21 at three corners
+   * - R4
+     - A high-Q tank detunes by about 5 % over the MIM corners and loses 2.5 to 3.7 dB.
+     - serious
+     - Low-Q tank: Lt 1.7 nH, Rp about 100 ohm, loaded Q 3.9.
+     - row s21 at ss_cold and ff_hot
+   * - R5
+     - The replica's offset adds to M5's, so the worst of 30 samples can lose the improvement.
+     - serious
+     - Output-stage replica at 1:2.5, one instance a finger, drains matched; the Ispec cell's
+       devices were enlarged after a first mismatch run moved the main follower's current by
+       up to 40 %. The worst of 30 samples keeps 6.0 dB.
+     - row im3_improvement_mismatch (30 samples)
+   * - R6
+     - With VDD ending at exactly 1.62 V, a measured crossing may never fire.
+     - serious
+     - The crossing is computed from the source's own parameters; the final value is the mean of
+       the last 5 us; a missing waveform or window fails the read.
+     - row startup; tests/test_settle.py
+   * - R7
+     - A plain beta multiplier moves 4 to 10 % between 1.62 and 1.98 V, so the 1 ms ramp settles late.
+     - serious
+     - Cascoded mirrors in cgm_ref; the follower gate biases come from replica loops, not from
+       the supply.
+     - row startup with tramp = 1 ms at every corner
+   * - R8
+     - CI time over 120 minutes on two cores.
+     - serious
+     - Two-tone pair about one CPU-minute; a whole sign-off is 45 CPU-minutes; the CPU table
+       is in ``doc/cpu.md``.
+     - CI wall time
+   * - R9
+     - Unequal coupling ratios make M5's drive larger than M3's.
+     - minor
+     - Cc5 equals Cc3 (2 pF); the residual difference only moves the optimum current, which the
+       trim covers.
+     - twotone at tt
+   * - C1
+     - A pfet auxiliary needs its gate below vss at ss_cold (``so`` near 0.45 V, Vsg near 0.9 V).
+     - serious
+     - Confirmed by the study: the pfet's best point wants vg_aux = -0.28 V at tt. With its source
+       on its own node, coupled to ``so`` by 10 pF, it gains nothing. The nfet auxiliary was chosen.
+     - ``study/aux_type.py``
+   * - C2
+     - A start-up circuit that never fires leaves flat bias nodes, which read as settled.
+     - serious
+     - The startup bench runs its own operating point first and fails unless each final value lies
+       within 2 % of it, and unless the reference current is alive. This check caught a real
+       fault: the Ispec cell came up in a low-current state (``doc/failures.md``).
+     - row startup; tests/test_settle.py
+   * - C3
+     - A real gain fit misses the quadrature part of the residual IM3 after cancellation.
+     - serious
+     - Not built yet: the model and its fitter are to fit complex K1, K3 and K5 to the
+       fundamental's amplitude and phase, with a quadrature path in the Verilog-A model.
+     - listed in ``signoff/pending``

@@ -1,0 +1,1 @@
+"""tiltproof-bias measurement code: reads of ngspice waveforms into sign-off figures."""

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""Print the README's results table from a sign-off run's spec/table.md and spec/values.csv.
+
+The table keeps the run's row, limit, worst value, corner and status, and adds the value at tt
+(a range where tt has several runs: ramps or mismatch samples).
+Usage: python3 tools/results_table.py [build/signoff/lna/spec]
+"""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+
+def main(argv):
+    spec = Path(argv[1] if len(argv) > 1 else "build/signoff/lna/spec")
+    rows = [ln for ln in (spec / "table.md").read_text().splitlines() if ln.startswith("|")]
+    if len(rows) < 3:
+        sys.exit(f"results_table: {spec / 'table.md'} has no rows")
+    names = {}
+    for config in ("signoff/lna.limits.toml", "signoff/lna.toml"):
+        for row in tomllib.loads(Path(config).read_text()).get("spec", []):
+            names[row["about"]] = row["name"]
+    typical = {}
+    with open(spec / "values.csv", newline="") as fh:
+        for rec in csv.DictReader(fh):
+            if rec["where"] == "tt" or rec["where"].startswith("tt "):
+                typical.setdefault(rec["row"], []).append(float(rec["value"]))
+    print("| Row | Limit | tt | Worst | Unit | Where | Status |")
+    print("|---|---|---|---|---|---|---|")
+    for line in rows[2:]:
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if cells[0] not in names:
+            sys.exit(f"results_table: row {cells[0]!r} is in no configuration")
+        name = names[cells[0]]
+        about, limit, worst, unit, where, status = cells[0], cells[1], cells[2], cells[3], cells[4], cells[7]
+        values = typical.get(name, [])
+        tt = ""
+        if len(values) == 1:
+            tt = f"{values[0]:.4g}"
+        elif values:
+            tt = f"{min(values):.4g} to {max(values):.4g}"
+        print(f"| {name}: {about} | {limit} | {tt} | {worst} | {unit} | {where} | {status} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

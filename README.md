@@ -1,0 +1,104 @@
+# tiltproof-bias
+
+A 2.4 GHz low-noise amplifier IP for the receiver of a wireless microcontroller, on SKY130 at
+1.8 V (1.62 to 1.98 V) and -40 to 85 C. A cascode common-source stage with inductive
+degeneration drives a low-Q tank, and the tank drives two source followers that share one output
+node: a main nfet follower in strong inversion and an auxiliary nfet follower in weak inversion.
+Their third-order currents have opposite signs, so the auxiliary cancels the main follower's IM3
+(derivative superposition). The auxiliary's gate is not a fixed voltage. It comes from a copy of
+the auxiliary follower that sits at the same drain, gate and source voltages and carries a current
+proportional to the specific current of its own device type, so the auxiliary stays at a fixed
+inversion coefficient while threshold and mobility move. The main follower's sink comes from the
+same cell, so the main follower keeps its overdrive too.
+
+## Block diagram
+
+```
+            Lg 6.8 nH                       Lt 1.7 nH (Q 10) || Rt to vdd
+ rf_in ----ind----+  lna_core                  |             ds_out
+                  +- Cin -+- M1 --- M2 ------ tank --+-- Cc3 -- M3 main, 10 fingers ----+
+                  |       |  |      (vcas)    C1     |                                   so -- Cout -- rf_out
+                  |  Rb1  Cex Ls 0.85 nH             +-- Cc5 -- M5 aux, weak inversion --+    (50 ohm)
+                  |   |                                        M4 sink, M6 aux sink on so
+ cgm_ref --ib1,ib2--> ds_bias --vb1, vcas--> lna_core
+ (cascoded beta       ds_bias --vg_main, vg_aux, vsink, vsink_aux--> ds_out
+  multiplier)         ds_bias <-- aux_en, trim2..0 (static CMOS pins)
+```
+
+| cell | ports | contents |
+|---|---|---|
+| `cgm_ref` | vdd vss ib1 ib2 | cascoded beta multiplier (K = 4, res_high_po) with start-up; two 20 uA outputs |
+| `ds_bias` | vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vsink vsink_aux | M1 replica, cascode gate, Ispec cell, output-stage replica with its two loops, 3-bit trim, enable |
+| `lna_core` | vdd vss in src tank vb1 vcas | Cin, Rb1, Cex, M1, M2, C1, Rt |
+| `ds_out` | vdd vss tank out vg_main vg_aux vsink vsink_aux | Cc3, Cc5, Rg3, Rg5, M3, M4, M5, M6, Cout |
+| `lna_top` | rf_in rf_out aux_en trim2 trim1 trim0 vdd vss | the four cells and the three off-core coils |
+| `ind_q10` | a b | lumped coil, series R for Q = 10 at 2.44 GHz |
+
+| pin | function |
+|---|---|
+| aux_en | high: auxiliary follower on; low: its current and gate are parked and M3 keeps its current |
+| trim2..0 | auxiliary current of (4 + code) Ispec units; nominal code 100 |
+
+## Results
+
+Figures from `signoff run signoff/lna.toml` of 2026-12-23 (its `spec/table.md` and `spec/values.csv`, turned into this table by `tools/results_table.py`, which generated the table below). Every figure comes from the schematic netlists: no block is drawn yet. The verdict of that run was SIGNOFF OPEN: every row is met at tt, ss_cold and ff_hot except model_iip3, whose model is not built yet (see `signoff/pending`).
+
+| Row | Limit | tt | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|---|
+| s21: S21 at 2.44 GHz | at least 9 | 13.11 | 10.62 | dB | ss_cold | met on the schematic |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 9.352 | 3.3975 | dBm | ff_hot | met on the schematic |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 23.45 | 11.841 | dB | ff_hot | met on the schematic |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 6.05 to 24.61 | 6.0499 | dB | tt sample 26 | met on the schematic |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 3.026 | 3.5089 | dB | ss_cold | met on the schematic |
+| s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -25 | -15.408 | dB | ss_cold | met on the schematic |
+| power: supply power at typical | at most 30 | 24.46 | 24.464 | mW | tt | met on the schematic |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 |  |  | dB |  | not measured |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 3 | 4.1875 | us | ss_cold tramp=1e-06 | met on the schematic |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.077 | 1.0578 |  | ff_hot | met on the schematic |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 7.399e-05 | 0.00025819 | mV | ss_cold | met on the schematic |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 13.11 | 10.598 | dB | ss_cold | met on the schematic |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | -0.7111 | -0.7111 | dBm | tt | met on the schematic |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 9.352 | 3.3975 | dBm | ff_hot | met on the schematic (stretch) |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 23.45 | 23.445 | dB | tt | met on the schematic (stretch) |
+| replica_ratio: I(M5)/I(M5 copy) within 3% of N = 2.5 by .op: the copy sits at M5 terminal voltages | at most 3 | 0.1158 | 2.6116 | % | ff_hot | met on the schematic |
+| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 4.119 | 4.8871 | % | ff_hot | met on the schematic |
+
+## Use
+
+The whole circuit at typical, every bench, with its figures printed:
+
+    make tt
+
+What CI runs (tests, then `signoff run` on every configuration in `signoff/`, then the pending list):
+
+    bash .ci/run        # installs what it needs; `make check` once installed
+
+The project needs `signoff`, the sign-off command of this environment, besides ngspice 45 and the
+SKY130 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason;
+the list also holds the parts of the specification that are not built yet.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `cells/` | hand-written SPICE, one block a file |
+| `benches/` | ngspice decks of the sign-off benches |
+| `tiltproof/` | the two-tone and settling reads that the benches' post scripts run |
+| `tests/` | pytest tests of those reads; `tests/cases/` holds the inputs the project wrote |
+| `study/` | the auxiliary-type study, its table and plot (not a sign-off bench) |
+| `signoff/` | configuration, the locked limits, the pending list |
+| `doc/` | design review, design failures, CPU per bench |
+| `tools/` | the generator of the results table above |
+
+## Auxiliary type
+
+The study in `study/aux_type.py` sweeps the auxiliary current at tt on the LNA's own input stage
+with ideal follower biases. With the main follower at 10 fingers (128 uA/um) the nfet auxiliary
+reaches 21.4 dB of IM3 improvement at 60 uA and keeps at least 15 dB from 39 to 140 uA, so over
++-40 % of its optimum. A pfet auxiliary on the shared node peaks at 18.8 dB but wants its gate
+near -0.2 V, below vss. With its source on a node of its own, coupled by 10 pF, it gains nothing.
+With the main follower at 25 fingers the nfet auxiliary gains under 2.3 dB at any current. We use
+the nfet auxiliary and run the main follower at high overdrive.
+
+![study](study/aux_type.png)

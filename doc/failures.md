@@ -1,0 +1,83 @@
+# Design failures
+
+Each entry is a failure met while building the LNA: what was seen, its cause, and its fix.
+
+## Input stage missed noise and gain with the planned match
+Seen: with Ctot = 0.8 pF and Lg = 4.5 nH at gm1 = 40 mS, NF was 3.57 dB and the gain to the tank 8.4 dB at tt.
+Cause: the planned Ctot put Re(Zin) and the input Q off the point that gm1 allows.
+Fix: Ctot = Cgs + Cex = 0.52 pF, Lg = 6.8 nH (it also absorbs Cin's 9 ohm), Ls = 0.85 nH; NF 2.86 dB for the whole LNA at tt.
+
+## Tank Q above its window
+Seen: Lt = 1.5 nH with Rp = 100 ohm gave a loaded Q of 4.35, above the 3 to 4 that the MIM corners allow.
+Cause: Rp / (w L) rises as L falls.
+Fix: Lt = 1.7 nH, loaded Q 3.9.
+
+## Cascode gate too low
+Seen: a one-diode vcas of 1.19 V left M1 with Vds = 0.34 V at tt and 0.27 V at ss_cold, and cost 0.8 dB of gain.
+Cause: the diode's Vgs is well under the 1.47 V that M1 and M2 need at ss_cold.
+Fix: vcas is the supply through a 50 kohm, 1.8 pF low-pass, so M1 keeps at least 0.6 V.
+
+## Copies that did not copy (model binning)
+Seen: M3 as one 120 um device with nf = 24 carried 29.6 times the current of a single 5 um finger at the same bias, not 24; M6 (nf = 5) carried 5.8 times M6c, not 5.
+Cause: the kit's models pick their bin and scale their threshold shift by the instance's total width, not the finger's.
+Fix: every original that a replica copies (M3, M4, M5, M6 and their copies, the trim units) is written one instance a finger.
+
+## Auxiliary replica off by 7 % from drain-voltage effects
+Seen: I(M5)/I(M5c) = 5.38 instead of 5 at tt, from a 2.8 mV difference between s5c and so.
+Cause: the two replica loops' sensing devices and their pfet current sources sat at drain voltages 0.3 V apart; in weak inversion that much drain difference moves the current by several per cent.
+Fix: long pfet sources (L = 4 um) and cascoded sensing devices; then an OTA loop for the auxiliary copy (below).
+
+## OTA offset from an unbalanced mirror
+Seen: with a plain five-transistor OTA the ratio error was 19 % at tt, and after lower-Vt loads still 12 to 17 % at ss_cold and ff_hot.
+Cause: the mirror's diode side sat at 0.55 V and the output at 1.07 V; the output's drain-voltage difference became an input offset of several mV.
+Fix: low-Vt nfet cascodes on the pair, gated from the input level, and a cascoded low-Vt pfet load whose cascode gate comes from a diode at 80 times their current density; ratio error 0.1 % at tt, 1.4 % at ss_cold, 2.6 % at ff_hot.
+
+## Ispec cell stuck in a low-current state after the supply ramp
+Seen: the startup bench failed: vg_aux ended at 0.98 V in the transient, against 1.17 V at the operating point.
+Cause: the start-up device injected current through a gate held at ib2's diode voltage. In the low state it was only weakly on, and the cell's pfets stayed subthreshold, a second stable point.
+Fix: ib2 now lifts the start-up device's gate whenever a sense device on the strong-inversion node nq is off, so the kick is strong until the cell runs and off afterwards. The startup bench checks every final value against the deck's own operating point, which is how this was seen.
+
+## Operating point of the startup bench taken at 0 V
+Seen: the start-up reference read a dead reference (6e-29 A) while the transient came up.
+Cause: the supply was a PWL that starts at 0 V, and the operating point uses its value at t = 0.
+Fix: the supply source has a DC value of vdd for the operating point and the PWL for the transient.
+
+## Noise temperature of the source resistor
+Seen: a resistor with temp = 16.85 made 317 K of noise in .noise.
+Cause: the instance temperature is not used for the resistor's noise here.
+Fix: the source and the load are noiseless, and the source's 4kT0R at 290 K enters the noise-figure formula.
+
+## No IM3 improvement from the nfet auxiliary at low main-follower overdrive
+Seen: with M3 at 25 fingers (48 uA/um) the nfet auxiliary improved IM3 by under 2 dB at any current, on the whole chain and in the study.
+Cause: the composite follower's cubic includes -(4/3) g2^2 terms through the baseband and second-harmonic impedance at so; an nfet auxiliary adds g2 of M3's sign, and at low overdrive M3's g2/g1 is large enough that this cross term cancels the auxiliary's own g3.
+Fix: M3 at high overdrive (10 fingers at 6.2 mA): the study gives 21 dB at 60 uA and the whole LNA 23 dB at tt. The cost is follower loss (gm3 about 24 mS against the 50 ohm load).
+
+## Main follower current moved 1.5 times over corners
+Seen: with the sink mirrored from the constant-gm reference, I3 was 4.1 mA at ss_cold and 9.6 mA at ff_hot; at ff_hot the auxiliary made IM3 worse by 5 dB.
+Cause: a constant-gm current follows 1/(mu R^2), and the cancellation needs M3 at a near-constant overdrive.
+Fix: the sink now comes from the Ispec cell, like the auxiliary's current. I3 is 5.7, 6.2 and 6.5 mA at ss_cold, tt and ff_hot once the start-up leak below is fixed, and the improvement is 21, 23 and 12 dB.
+
+## Start-up leak into the Ispec cell at low resistance
+Seen: at ff_hot the Ispec cell ran 25 % above its value with nominal resistors, so the main follower took 9 mA.
+Cause: ib2 follows 1/R^2 of the reference; with low resistors Msd could not hold ib2's node near vss, and the start-up device Mst leaked current into the cell.
+Fix: Msd four times wider and shorter, Mst longer; the cell no longer depends on the resistor corner.
+
+## OTA cascodes starved at ss_cold
+Seen: with the pair's cascodes on the 1.15 V loop-cascode bias, the replica ratio fell to 0.68 at ss_cold.
+Cause: the pfet followers lift the inputs by about 0.75 V when cold, so the pair's drains sat at its sources and the pair lost its gain.
+Fix: low-Vt cascodes gated from the lifted input itself, so the pair keeps Vds near Vgs(N) - Vgs(K) at every corner.
+
+## Cancellation lost at higher tank gain
+Seen: raising Rp from 100 to 146 ohm (for S21 of at least 10 dB at ss_cold) cut the IM3 improvement at tt from 26 to 8 dB.
+Cause: the larger swing on M5's gate moved the weak-inversion auxiliary's optimum to a lower current; the trim sweep at tt improved monotonically down to its lowest code.
+Fix: the auxiliary's copy runs at half the trim current (two diode units against one copy unit, then 1:2.5 against M5); the improvement is back to 23 dB at tt with margin at both corners.
+
+## Mismatch moved the main follower's current
+Seen: in 30 mismatch samples the supply current spread from 9 to 15 mA and 13 samples improved IM3 by less than 6 dB.
+Cause: the Ispec cell's small devices (W/L of 0.5/4 and 2/2 um) set both followers' currents; their mismatch moved I3 by up to 40 %, and M3's own nonlinearity with it.
+Fix: the cell's devices four to sixteen times larger in area, the replica at 1:2.5, the OTA's followers at 64 um2; the worst sample keeps 6.0 dB.
+
+## Idle power read before the reference had settled
+Seen: idle power at ss_cold read 6.5 mW against 16 mW in the operating point.
+Cause: with the first reference the circuit came up about 3 us after the ramp, and the read window was 3 to 4 us.
+Fix: the idle bench reads power and the output over 7 to 8 us.
