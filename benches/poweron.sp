@@ -27,6 +27,8 @@ Rload rf_out 0 50
 
 .control
 set num_threads=1
+* tight tolerances: at the default reltol the cancelled IM3 read moved by 3 dB between runs
+option reltol=1e-5 abstol=1e-14 vntol=1e-9
 op
 * window: one 50 ns period from 10 ns after the tones start
 let t0 = v(ts) + 10n

@@ -37,5 +37,15 @@ let v_so_r_mv = v(xdut.xbias.so_r)*1000
 let v_om = v(xdut.xbias.om)
 let v_vga_i = v(xdut.xbias.vga_i)
 print i5_ua i5c_ua i3_ma ratio ratio_err_pct v_so_mv v_s5c_mv v_so_r_mv v_om v_vga_i v(xdut.vg_aux) v(xdut.vg_main) v(xdut.ib1)
+
+* supply sweep of each bias (printed for the reader; the startup row judges settling)
+dc Vdd 1.62 1.98 0.36
+let move_vb1_pct = (v(xdut.vb1)[1]/v(xdut.vb1)[0] - 1)*100
+let move_vg_main_pct = (v(xdut.vg_main)[1]/v(xdut.vg_main)[0] - 1)*100
+let move_vg_aux_pct = (v(xdut.vg_aux)[1]/v(xdut.vg_aux)[0] - 1)*100
+let move_vsink_pct = (v(xdut.vsink)[1]/v(xdut.vsink)[0] - 1)*100
+let move_vsink_aux_pct = (v(xdut.vsink_aux)[1]/v(xdut.vsink_aux)[0] - 1)*100
+let move_v_ib1_pct = (v(xdut.ib1)[1]/v(xdut.ib1)[0] - 1)*100
+print move_vb1_pct move_vg_main_pct move_vg_aux_pct move_vsink_pct move_vsink_aux_pct move_v_ib1_pct
 .endc
 .end

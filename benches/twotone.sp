@@ -29,6 +29,8 @@ Rload rf_out 0 50
 
 .control
 set num_threads=1
+* tight tolerances: at the default reltol the cancelled IM3 read moved by 3 dB between runs
+option reltol=1e-5 abstol=1e-14 vntol=1e-9
 save v(rf_out) i(vdd) v(xdut.ib1) v(xdut.vg_main) v(xdut.vg_aux) v(xdut.vb1)
 op
 let idd_on_ma = -i(vdd)*1000

@@ -23,7 +23,7 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - serious
      - Confirmed on the whole chain while M3 ran at low overdrive (25 fingers, 48 uA/um): the
        nfet auxiliary gave under 2 dB. The cross term scales with M3's g2/g1, so M3 now runs at
-       high overdrive (10 fingers at 6.2 mA), where the same nfet auxiliary gives 23 dB at tt in the whole LNA.
+       high overdrive (10 fingers at 6.2 mA), where the same nfet auxiliary gives 21 dB at tt in the whole LNA.
        The pfet auxiliary of the plan was studied too and dropped (C1).
      - ``study/aux_type.py`` and its plot; rows im3_improvement, im3_improvement_mismatch
    * - R2
@@ -50,7 +50,7 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - serious
      - Output-stage replica at 1:2.5, one instance a finger, drains matched; the Ispec cell's
        devices were enlarged after a first mismatch run moved the main follower's current by
-       up to 40 %. The worst of 30 samples keeps 6.0 dB.
+       up to 40 %. The worst of 30 samples keeps 6.7 dB.
      - row im3_improvement_mismatch (30 samples)
    * - R6
      - With VDD ending at exactly 1.62 V, a measured crossing may never fire.

@@ -46,9 +46,9 @@ Figures from `signoff run signoff/lna.toml` of 2026-12-23 (its `spec/table.md` a
 | Row | Limit | tt | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
 | s21: S21 at 2.44 GHz | at least 9 | 13.11 | 10.62 | dB | ss_cold | met on the schematic |
-| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 9.352 | 3.3975 | dBm | ff_hot | met on the schematic |
-| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 23.45 | 11.841 | dB | ff_hot | met on the schematic |
-| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 6.05 to 24.61 | 6.0499 | dB | tt sample 26 | met on the schematic |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 8.144 | 2.4613 | dBm | ff_hot | met on the schematic |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 21.24 | 10.114 | dB | ff_hot | met on the schematic |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 6.722 to 23.76 | 6.7216 | dB | tt sample 19 | met on the schematic |
 | nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 3.026 | 3.5089 | dB | ss_cold | met on the schematic |
 | s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -25 | -15.408 | dB | ss_cold | met on the schematic |
 | power: supply power at typical | at most 30 | 24.46 | 24.464 | mW | tt | met on the schematic |
@@ -56,12 +56,16 @@ Figures from `signoff run signoff/lna.toml` of 2026-12-23 (its `spec/table.md` a
 | startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 3 | 4.1875 | us | ss_cold tramp=1e-06 | met on the schematic |
 | stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.077 | 1.0578 |  | ff_hot | met on the schematic |
 | quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 7.399e-05 | 0.00025819 | mV | ss_cold | met on the schematic |
-| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 13.11 | 10.598 | dB | ss_cold | met on the schematic |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | -0.7111 | -0.7111 | dBm | tt | met on the schematic |
-| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 9.352 | 3.3975 | dBm | ff_hot | met on the schematic (stretch) |
-| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 23.45 | 23.445 | dB | tt | met on the schematic (stretch) |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 13.1 | 10.596 | dB | ss_cold | met on the schematic |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | -0.9835 | -0.9835 | dBm | tt | met on the schematic |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 8.144 | 2.4613 | dBm | ff_hot | met on the schematic (stretch) |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 21.24 | 21.24 | dB | tt | met on the schematic (stretch) |
 | replica_ratio: I(M5)/I(M5 copy) within 3% of N = 2.5 by .op: the copy sits at M5 terminal voltages | at most 3 | 0.1158 | 2.6116 | % | ff_hot | met on the schematic |
 | loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 4.119 | 4.8871 | % | ff_hot | met on the schematic |
+
+The power-on run reads an IIP3 of -1.0 dBm where the two-tone bench reads +8.1 dBm at tt. The
+power-on run steps at 10 ps and reads the window that starts 10 ns after the tones start, 2 us
+after the supply ramp; the cause of the 9 dB difference has not been found yet.
 
 ## Use
 

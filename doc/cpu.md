@@ -2,19 +2,19 @@
 
 One ngspice thread a run. The seconds are the wall time of each run in the whole
 `signoff run signoff/lna.toml` of 2026-12-23, which ran eight runs at a time on eight cores,
-so they bound each run's CPU time from above. That run took 9 min 49 s of wall time and
-44.6 CPU-minutes in all (user time of the command).
+so they bound each run's CPU time from above. That run took 9 min 43 s of wall time and
+48.5 CPU-minutes in all (user time of the command).
 
 | bench | runs in one sign-off | seconds a run (tt, ss_cold, ff_hot) |
 |---|---|---|
-| sparam | 3 | 3, 6, 3 |
+| sparam | 3 | 2, 4, 1 |
 | noise | 3 | 1, 2, 1 |
-| twotone (on and off pair) | 3 + 30 mismatch samples at tt | 62, 69, 72; samples about 60 each |
-| idle | 3 | 180, 187, 189 |
-| startup, 1 us ramp | 3 | 8, 7, 7 |
-| startup, 1 ms ramp | 3 | 130, 128, 127 |
-| poweron | 1 (tt) | 351 |
-| replica | 3 | 1, 1, 1 |
-| loops | 3 | 10, 14, 9 |
+| twotone (on and off pair) | 3 + 30 mismatch samples at tt | 49, 56, 49; samples 46 to 53 |
+| idle | 3 | 166, 163, 166 |
+| startup, 1 us ramp | 3 | 6, 8, 7 |
+| startup, 1 ms ramp | 3 | 113, 116, 118 |
+| poweron | 1 (tt) | 367 |
+| replica | 3 | 1, 2, 1 |
+| loops | 3 | 7, 7, 7 |
 
-On a two-core machine the same run takes about 25 minutes, inside CI's 120.
+On a two-core machine the same run should take about 25 minutes (48.5 CPU-minutes over two cores; not run on such a machine), inside CI's 120.

@@ -50,12 +50,12 @@ Fix: the source and the load are noiseless, and the source's 4kT0R at 290 K ente
 ## No IM3 improvement from the nfet auxiliary at low main-follower overdrive
 Seen: with M3 at 25 fingers (48 uA/um) the nfet auxiliary improved IM3 by under 2 dB at any current, on the whole chain and in the study.
 Cause: the composite follower's cubic includes -(4/3) g2^2 terms through the baseband and second-harmonic impedance at so; an nfet auxiliary adds g2 of M3's sign, and at low overdrive M3's g2/g1 is large enough that this cross term cancels the auxiliary's own g3.
-Fix: M3 at high overdrive (10 fingers at 6.2 mA): the study gives 21 dB at 60 uA and the whole LNA 23 dB at tt. The cost is follower loss (gm3 about 24 mS against the 50 ohm load).
+Fix: M3 at high overdrive (10 fingers at 6.2 mA): the study gives 21 dB at 60 uA and the whole LNA 21 dB at tt. The cost is follower loss (gm3 about 24 mS against the 50 ohm load).
 
 ## Main follower current moved 1.5 times over corners
 Seen: with the sink mirrored from the constant-gm reference, I3 was 4.1 mA at ss_cold and 9.6 mA at ff_hot; at ff_hot the auxiliary made IM3 worse by 5 dB.
 Cause: a constant-gm current follows 1/(mu R^2), and the cancellation needs M3 at a near-constant overdrive.
-Fix: the sink now comes from the Ispec cell, like the auxiliary's current. I3 is 5.7, 6.2 and 6.5 mA at ss_cold, tt and ff_hot once the start-up leak below is fixed, and the improvement is 21, 23 and 12 dB.
+Fix: the sink now comes from the Ispec cell, like the auxiliary's current. I3 is 5.7, 6.2 and 6.5 mA at ss_cold, tt and ff_hot once the start-up leak below is fixed, and the improvement is 17, 21 and 10 dB.
 
 ## Start-up leak into the Ispec cell at low resistance
 Seen: at ff_hot the Ispec cell ran 25 % above its value with nominal resistors, so the main follower took 9 mA.
@@ -70,14 +70,24 @@ Fix: low-Vt cascodes gated from the lifted input itself, so the pair keeps Vds n
 ## Cancellation lost at higher tank gain
 Seen: raising Rp from 100 to 146 ohm (for S21 of at least 10 dB at ss_cold) cut the IM3 improvement at tt from 26 to 8 dB.
 Cause: the larger swing on M5's gate moved the weak-inversion auxiliary's optimum to a lower current; the trim sweep at tt improved monotonically down to its lowest code.
-Fix: the auxiliary's copy runs at half the trim current (two diode units against one copy unit, then 1:2.5 against M5); the improvement is back to 23 dB at tt with margin at both corners.
+Fix: the auxiliary's copy runs at half the trim current (two diode units against one copy unit, then 1:2.5 against M5); the improvement is back to 21 dB at tt, with 17 and 10 dB at ss_cold and ff_hot.
 
 ## Mismatch moved the main follower's current
 Seen: in 30 mismatch samples the supply current spread from 9 to 15 mA and 13 samples improved IM3 by less than 6 dB.
 Cause: the Ispec cell's small devices (W/L of 0.5/4 and 2/2 um) set both followers' currents; their mismatch moved I3 by up to 40 %, and M3's own nonlinearity with it.
-Fix: the cell's devices four to sixteen times larger in area, the replica at 1:2.5, the OTA's followers at 64 um2; the worst sample keeps 6.0 dB.
+Fix: the cell's devices four to sixteen times larger in area, the replica at 1:2.5, the OTA's followers at 64 um2; the worst sample keeps 6.7 dB.
 
 ## Idle power read before the reference had settled
 Seen: idle power at ss_cold read 6.5 mW against 16 mW in the operating point.
 Cause: with the first reference the circuit came up about 3 us after the ramp, and the read window was 3 to 4 us.
 Fix: the idle bench reads power and the output over 7 to 8 us.
+
+## Cancelled IM3 read at the solver's floor
+Seen: the same two-tone deck read the cancelled IM3 at -91.0 dBm with a 4 ps step, -88.5 dBm with 2 ps, and -98.6 dBm under the sign-off run's settings.
+Cause: at ngspice's default tolerances the solver's error lay near -95 dBm, level with the residue after cancellation.
+Fix: the two-tone decks set reltol = 1e-5, abstol = 1e-14 and vntol = 1e-9; step and method then change the read by under 0.01 dB (doc/floor.md).
+
+## A more linear input stage did not fit the power
+Seen: an input stage of 75 single fingers at L = 0.4 um reached +7.3 dBm of IIP3 on its own (against +1.4 dBm), but drew 8.6 mA, which took the whole LNA to 31.3 mW at tt; at 7.5 mA it fitted (29.5 mW) but needed the auxiliary's base current lowered below the trim range.
+Cause: with Rp = 146 ohm the stage's IIP3 plus its gain stays near 21 dB whatever M1's size, so IIP3 costs current.
+Fix: none adopted. The 4.6 mA stage stays: the auxiliary already cancels the sum of both stages' third-order products at tt, and the whole LNA meets its IIP3 row at every corner.
