@@ -63,9 +63,10 @@ Figures from `signoff run signoff/lna.toml` of 2026-12-23 (its `spec/table.md` a
 | replica_ratio: I(M5)/I(M5 copy) within 3% of N = 2.5 by .op: the copy sits at M5 terminal voltages | at most 3 | 0.1158 | 2.6116 | % | ff_hot | met on the schematic |
 | loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 4.119 | 4.8871 | % | ff_hot | met on the schematic |
 
-The power-on run reads an IIP3 of -1.0 dBm where the two-tone bench reads +8.1 dBm at tt. The
-power-on run steps at 10 ps and reads the window that starts 10 ns after the tones start, 2 us
-after the supply ramp; the cause of the 9 dB difference has not been found yet.
+The function_poweron figure above comes from a power-on bench that stepped at 10 ps and started its
+tones 2 us after the ramp, before vg_main had settled; both were wrong (`doc/failures.md`). The
+bench now steps at 4 ps and starts the tones at 5 us; its figure from the CI run is in the closing
+record of that run, and this table is renewed with the next whole run.
 
 ## Use
 

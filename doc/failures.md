@@ -91,3 +91,8 @@ Fix: the two-tone decks set reltol = 1e-5, abstol = 1e-14 and vntol = 1e-9; step
 Seen: an input stage of 75 single fingers at L = 0.4 um reached +7.3 dBm of IIP3 on its own (against +1.4 dBm), but drew 8.6 mA, which took the whole LNA to 31.3 mW at tt; at 7.5 mA it fitted (29.5 mW) but needed the auxiliary's base current lowered below the trim range.
 Cause: with Rp = 146 ohm the stage's IIP3 plus its gain stays near 21 dB whatever M1's size, so IIP3 costs current.
 Fix: none adopted. The 4.6 mA stage stays: the auxiliary already cancels the sum of both stages' third-order products at tt, and the whole LNA meets its IIP3 row at every corner.
+
+## Power-on read 9 dB low
+Seen: the power-on bench read an IIP3 of -1.0 dBm where the two-tone bench read +8.1 dBm at tt; tones started at 6 us instead of 3 us still read +0.5 dBm.
+Cause: two things. Its step of 10 ps (chosen to keep the ramp cheap): the two-tone deck run at 10 ps reads +1.0 dBm, with the cancelled IM3 17 dB high. And its tones started at 3 us, when vg_main was still 4 % under its final value (the startup bench gives 3.0 us after the 0.9 us crossing at tt); at 4 ps and 3 us it still read -0.8 dBm.
+Fix: the power-on bench steps at 4 ps like the two-tone bench and starts the tones at 5 us; one run costs about 25 CPU-minutes, on one core while the other runs go on.
