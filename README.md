@@ -41,7 +41,8 @@ same cell, so the main follower keeps its overdrive too.
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` of 2026-12-23 (its `spec/table.md` and `spec/values.csv`, turned into this table by `tools/results_table.py`, which generated the table below). Every figure comes from the schematic netlists: no block is drawn yet. The verdict of that run was SIGNOFF OPEN: every row is met at tt, ss_cold and ff_hot except model_iip3, whose model is not built yet (see `signoff/pending`).
+Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of the commit that
+set the power-on bench to 4 ps, on 2026-12-24 (its `spec/table.md` and `spec/values.csv`, turned into this table by `tools/results_table.py`, which generated the table below). Every figure comes from the schematic netlists: no block is drawn yet. The verdict of that run was SIGNOFF OPEN: every row is met at tt, ss_cold and ff_hot except model_iip3, whose model is not built yet (see `signoff/pending`).
 
 | Row | Limit | tt | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
@@ -57,16 +58,14 @@ Figures from `signoff run signoff/lna.toml` of 2026-12-23 (its `spec/table.md` a
 | stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.077 | 1.0578 |  | ff_hot | met on the schematic |
 | quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 7.399e-05 | 0.00025819 | mV | ss_cold | met on the schematic |
 | function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 13.1 | 10.596 | dB | ss_cold | met on the schematic |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | -0.9835 | -0.9835 | dBm | tt | met on the schematic |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | 5.197 | 5.1972 | dBm | tt | met on the schematic |
 | iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 8.144 | 2.4613 | dBm | ff_hot | met on the schematic (stretch) |
 | im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 21.24 | 21.24 | dB | tt | met on the schematic (stretch) |
 | replica_ratio: I(M5)/I(M5 copy) within 3% of N = 2.5 by .op: the copy sits at M5 terminal voltages | at most 3 | 0.1158 | 2.6116 | % | ff_hot | met on the schematic |
 | loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 4.119 | 4.8871 | % | ff_hot | met on the schematic |
 
-The function_poweron figure above comes from a power-on bench that stepped at 10 ps and started its
-tones 2 us after the ramp, before vg_main had settled; both were wrong (`doc/failures.md`). The
-bench now steps at 4 ps and starts the tones at 5 us; its figure from the CI run is in the closing
-record of that run, and this table is renewed with the next whole run.
+The power-on run reads +5.2 dBm of IIP3 where the two-tone bench reads about +8 dBm at tt. The
+power-on run reads 5 us after a 1 us ramp, when vg_main is still 1 % under its operating point.
 
 ## Use
 
