@@ -67,7 +67,8 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
    * - R8
      - CI time over 120 minutes on two cores.
      - serious
-     - Two-tone pair about one CPU-minute; a whole sign-off is 45 CPU-minutes; the CPU table
+     - Two-tone pair about one CPU-minute; a whole sign-off is about 70 CPU-minutes, 23 of them the
+       power-on run at a 4 ps step; the CPU table
        is in ``doc/cpu.md``.
      - CI wall time
    * - R9
