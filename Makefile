@@ -1,10 +1,12 @@
 # tiltproof-bias: tests, benches and sign-off of the 2.4 GHz derivative-superposition LNA
 
 CONFIG  := signoff/lna.toml
+CONFIGS := signoff/lna_core.toml signoff/ds_out.toml signoff/ds_bias.toml $(CONFIG)
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 BENCHES := sparam noise twotone idle replica loops poweron
 
-.PHONY: check test signoff tt startup-tt study pending clean
+.PHONY: check test layout signoff tt startup-tt study pending clean
 
 # what CI runs
 check: test signoff pending
@@ -12,20 +14,35 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# the drawn blocks into build/gds (KLayout's Python, not the venv's)
+layout:
+	$(PYTHON_EXE) layout/draw.py
+
+# every configuration is run; the first failure fails the target at the end
+signoff: layout
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # the whole circuit at typical, bench by bench, with every figure printed
-tt:
+tt: layout
 	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
 	signoff sim $(CONFIG) startup --corner tt --at tramp=1e-6
 
 # the auxiliary-type study (not a sign-off bench)
 study:
 	$(PYTHON) study/aux_type.py --jobs 4
+
+# tracking against fixed follower gates, two-tone pair (a comparison, not part of the IP)
+.PHONY: compare
+compare:
+	$(PYTHON) study/compare.py
+
+# every bench at six process, supply and temperature crossings (outside CI, about 20 CPU-minutes)
+.PHONY: crossings
+crossings:
+	$(PYTHON) study/crossings.py
 
 clean:
 	rm -rf build spec

@@ -5,6 +5,7 @@
 .include cells/lna_core.spice
 .include cells/ds_out.spice
 .include cells/ind_q10.spice
+.include cells/lna_top.spice
 .param vdd=1.8
 
 * SUPPLY AND STATIC PINS: trim0 steps 0 -> 1 at 2 us (auxiliary loop, +1 of 8 units)
@@ -18,15 +19,13 @@ Rt1 t1 trim1 1k
 Vt0 t0 0 pwl(0 0 2u 0 2.001u {vdd})
 Rt0 t0 trim0 1k
 
-* THE LNA, block by block as in lna_top; 1 uA more into ib1 from 4 us (main loop, +5 % of its current)
+* THE LNA, block by block as in lna_top with its coils; 1 uA more into ib1 from 4 us (main loop, +5 % of its current)
 Xref vdd 0 ib1 ib2 cgm_ref
 Istep 0 ib1 pwl(0 0 4u 0 4.001u 1u)
 Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vsink vsink_aux ds_bias
 Xcore vdd 0 in src tank vb1 vcas lna_core
-Xout vdd 0 tank rf_out vg_main vg_aux vsink vsink_aux ds_out
-XLg rf_in in ind_q10 l=6.8n
-XLs src 0 ind_q10 l=0.85n
-XLt vdd tank ind_q10 l=1.7n
+Xout vdd 0 tank rf_out vg_main vg_aux vsink vsink_aux vdd 0 ds_out
+Xcoils rf_in in src tank vdd 0 lna_coils
 Rsrc rf_in 0 50
 Rload rf_out 0 50
 
@@ -37,16 +36,32 @@ tran 1n 6u 0 1n
 * auxiliary loop: vga_i moves to carry the stepped current in M5c
 meas tran a0 avg v(xbias.vga_i) from=1.8u to=2u
 meas tran a1 avg v(xbias.vga_i) from=3.8u to=4u
-meas tran apk max v(xbias.vga_i) from=2u to=4u
+meas tran amax max v(xbias.vga_i) from=2u to=4u
+meas tran amin min v(xbias.vga_i) from=2u to=4u
 * main loop: so_r, the voltage it holds, follows the step in its target
 meas tran m0 avg v(xbias.so_r) from=3.8u to=4u
 meas tran m1 avg v(xbias.so_r) from=5.8u to=6u
-meas tran mpk max v(xbias.so_r) from=4u to=6u
+meas tran mmax max v(xbias.so_r) from=4u to=6u
+meas tran mmin min v(xbias.so_r) from=4u to=6u
+* overshoot: excursion beyond the final value in the step's own direction, over the step's size;
+* a falling step reads its minimum, so either sign of step is judged
 let step_aux_mv = (a1 - a0)*1000
 let step_main_mv = (m1 - m0)*1000
+let rising_aux = 1
+let apk = amax
+if a1 < a0
+  let rising_aux = 0
+  let apk = amin
+end
+let rising_main = 1
+let mpk = mmax
+if m1 < m0
+  let rising_main = 0
+  let mpk = mmin
+end
 let overshoot_aux_pct = (apk - a1)/(a1 - a0)*100
 let overshoot_main_pct = (mpk - m1)/(m1 - m0)*100
 let loop_overshoot_pct = max(overshoot_aux_pct, overshoot_main_pct)
-print step_aux_mv step_main_mv overshoot_aux_pct overshoot_main_pct loop_overshoot_pct
+print step_aux_mv step_main_mv rising_aux rising_main overshoot_aux_pct overshoot_main_pct loop_overshoot_pct
 .endc
 .end

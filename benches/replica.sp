@@ -20,32 +20,39 @@ Vt0 t0 0 0
 Rt0 t0 trim0 1k
 Rsrc rf_in 0 50
 Rload rf_out 0 50
-Xdut rf_in rf_out aux_en trim2 trim1 trim0 vdd 0 lna_top
+
+* THE LNA BLOCK BY BLOCK AS IN lna_top, with ammeters on the auxiliary follower's drains (vdd_aux)
+* and its sink's sources (vss_aux)
+Xref vdd 0 ib1 ib2 cgm_ref
+Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vsink vsink_aux ds_bias
+Xcore vdd 0 in src tank vb1 vcas lna_core
+Xout vdd 0 tank rf_out vg_main vg_aux vsink vsink_aux vdd_aux vss_aux ds_out
+Xcoils rf_in in src tank vdd 0 lna_coils
+Vam5 vdd vdd_aux 0
+Vam6 vss_aux 0 0
 
 .control
 set num_threads=1
 op
-* M5 is 20 fingers and its copy 8, M3 10 fingers, one instance a finger
-let i5_ua = 20*@m.xdut.xout.xm5_1.msky130_fd_pr__nfet_01v8[id]*1e6
-let i5c_ua = 8*@m.xdut.xbias.xm5c_1.msky130_fd_pr__nfet_01v8[id]*1e6
-let i3_ma = 10*@m.xdut.xout.xm3_1.msky130_fd_pr__nfet_01v8[id]*1e3
-let ratio = i5_ua/i5c_ua
-let ratio_err_pct = abs(ratio/2.5 - 1)*100
-let v_so_mv = v(xdut.xout.so)*1000
-let v_s5c_mv = v(xdut.xbias.s5c)*1000
-let v_so_r_mv = v(xdut.xbias.so_r)*1000
-let v_om = v(xdut.xbias.om)
-let v_vga_i = v(xdut.xbias.vga_i)
-print i5_ua i5c_ua i3_ma ratio ratio_err_pct v_so_mv v_s5c_mv v_so_r_mv v_om v_vga_i v(xdut.vg_aux) v(xdut.vg_main) v(xdut.ib1)
+* M5 follows its copy, and M6 sinks 2.5 times the copy's current: I5 = I6 when the copy sits at
+* M5's terminal voltages (and then M3 carries the same current with the auxiliary on or off)
+let i5_ua = i(Vam5)*1e6
+let i6_ua = i(Vam6)*1e6
+let ratio = i5_ua/i6_ua
+let ratio_err_pct = abs(ratio - 1)*100
+let offset_mv = (v(xbias.s5c) - v(xout.so))*1000
+let v_so_mv = v(xout.so)*1000
+let v_so_r_mv = v(xbias.so_r)*1000
+print i5_ua i6_ua ratio ratio_err_pct offset_mv v_so_mv v_so_r_mv v(vg_aux) v(vg_main) v(vsink) v(vsink_aux) v(ib1)
 
 * supply sweep of each bias (printed for the reader; the startup row judges settling)
 dc Vdd 1.62 1.98 0.36
-let move_vb1_pct = (v(xdut.vb1)[1]/v(xdut.vb1)[0] - 1)*100
-let move_vg_main_pct = (v(xdut.vg_main)[1]/v(xdut.vg_main)[0] - 1)*100
-let move_vg_aux_pct = (v(xdut.vg_aux)[1]/v(xdut.vg_aux)[0] - 1)*100
-let move_vsink_pct = (v(xdut.vsink)[1]/v(xdut.vsink)[0] - 1)*100
-let move_vsink_aux_pct = (v(xdut.vsink_aux)[1]/v(xdut.vsink_aux)[0] - 1)*100
-let move_v_ib1_pct = (v(xdut.ib1)[1]/v(xdut.ib1)[0] - 1)*100
+let move_vb1_pct = (v(vb1)[1]/v(vb1)[0] - 1)*100
+let move_vg_main_pct = (v(vg_main)[1]/v(vg_main)[0] - 1)*100
+let move_vg_aux_pct = (v(vg_aux)[1]/v(vg_aux)[0] - 1)*100
+let move_vsink_pct = (v(vsink)[1]/v(vsink)[0] - 1)*100
+let move_vsink_aux_pct = (v(vsink_aux)[1]/v(vsink_aux)[0] - 1)*100
+let move_v_ib1_pct = (v(ib1)[1]/v(ib1)[0] - 1)*100
 print move_vb1_pct move_vg_main_pct move_vg_aux_pct move_vsink_pct move_vsink_aux_pct move_v_ib1_pct
 .endc
 .end

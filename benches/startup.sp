@@ -5,6 +5,7 @@
 .include cells/lna_core.spice
 .include cells/ds_out.spice
 .include cells/ind_q10.spice
+.include cells/lna_top.spice
 .param vdd=1.8
 .param tramp=1u
 
@@ -16,16 +17,14 @@ Rt2 vdd trim2 1k
 Rt1 0 trim1 1k
 Rt0 0 trim0 1k
 
-* THE LNA, block by block as in lna_top, with 0 V ammeters on the reference currents
+* THE LNA, block by block as in lna_top with its coils, and 0 V ammeters on the reference currents
 Xref vdd 0 ib1_ref ib2_ref cgm_ref
 Vam1 ib1_ref ib1 0
 Vam2 ib2_ref ib2 0
 Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vsink vsink_aux ds_bias
 Xcore vdd 0 in src tank vb1 vcas lna_core
-Xout vdd 0 tank rf_out vg_main vg_aux vsink vsink_aux ds_out
-XLg rf_in in ind_q10 l=4.5n
-XLs src 0 ind_q10 l=0.9n
-XLt vdd tank ind_q10 l=1.5n
+Xout vdd 0 tank rf_out vg_main vg_aux vsink vsink_aux vdd 0 ds_out
+Xcoils rf_in in src tank vdd 0 lna_coils
 Rsrc rf_in 0 50
 Rload rf_out 0 50
 
@@ -44,6 +43,9 @@ let tstop = v(tramp_v) + 60u
 set tstop = "$&tstop"
 destroy all
 save v(vdd) i(Vam1) v(vg_main) v(vg_aux)
+* gear: with the trapezoidal rule the ammeter read up to 6 % off at ss_cold while every node sat
+* at its operating point (a numerical current, not the circuit's)
+option method=gear
 tran 10n $tstop 0 10n uic
 set wr_vecnames
 wrdata startup.txt i(Vam1) v(vg_main) v(vg_aux)

@@ -16,7 +16,7 @@ XMn1 pb ib1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.
 XMp0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; pfet bus diode, 20 uA
 
 * INPUT-DEVICE REPLICA (vb1): M1 at 1:50, so gm1 follows the constant-gm reference
-XMp1 vb1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=5 ad=11.6 as=11.6 pd=47 ps=47   ; 100 uA
+XMp1 vb1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=13.92 as=13.92 pd=56.6 ps=56.6   ; 120 uA
 XM1r vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; one 3 um finger of M1's 50
 XCb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   ; 0.8 pF, quiet vb1
 
@@ -29,16 +29,22 @@ XMp2 vkg pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=12.6 ps=1
 XMkg vkg vkg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6   ; long diode, about 1.15 V
 
 * SINK GATE (vsink): from the Ispec cell, so the main follower keeps its overdrive over corners
-XMp3 vsink pgs vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=2 nf=14 ad=32 as=32 pd=140 ps=140   ; about 80 Ispec units, 120 uA: M3 keeps a near-constant inversion level like M5
-XMd4 vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; one M4 finger, M4 at 1:80
+XMp3_1 p3x pgs vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99   ; four sources for Md4's four fingers; W/L 47, not 56: the 64 um2 units of pgs sit in another model bin
+XMp3_2 p3x pgs vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99
+XMp3_3 p3x pgs vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99
+XMp3_4 p3x pgs vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99
+XMd4_1 vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; four M4 fingers, M4 at 20:1: one finger alone set I3 within 6 %
+XMd4_2 vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMd4_3 vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMd4_4 vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCsink vsink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ISPEC CELL: weak-inversion pair with a conducting MOS as its resistor, I ~ mu Cox Ut^2 (W/L)
-XPa na pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6   ; units of 16 um2: the cell's mismatch moves both followers' currents
-XPb pgs pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XPq nq pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMa na na vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=47 ps=47   ; IC about 0.2
-XMb pgs na xr vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=32 ad=93 as=93 pd=360 ps=360   ; K = 8, dV = n Ut ln 8
+XPa pax pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; units of 64 um2, as every mirror unit of pgs and pgt: the cell's mismatch moves both followers' currents
+XPb pbx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPq pqx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XMa na na vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16   ; IC about 0.2; L = 4 um: the pair's drain-voltage effect moved the cell 10 % from 1.62 to 1.98 V at 2 um
+XMb pgs na xr vss sky130_fd_pr__nfet_01v8 w=320 l=4 nf=32 ad=46.4 as=46.4 pd=329.28 ps=329.28   ; K = 8, dV = n Ut ln 8
 XMq nq nq vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.6 ps=4.6   ; strong inversion, gates Mr
 XMr xr nq vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.39 as=1.39 pd=10.2 ps=10.2   ; conducting MOS in place of R
 XCsp pgs vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 0.2 pF, loop settles without ringing
@@ -47,29 +53,69 @@ XCsp pgs vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 0.2 pF, loop settles witho
 XMsd ib2 nq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; nq sits near 0.9 V when running: holds ib2 within tens of mV of vss
 XMst pgs ib2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
+* AUXILIARY CURRENT LAW: the cancellation wants more auxiliary current as temperature rises
+* (the weak-inversion g3 per ampere falls), so the trim units mirror Mgx, which runs V0 = 14 uA x
+* 4.7 kohm under its diode Mga: exp(-V0/n Ut) gives 0.68 and 1.25 times the 27 C current at -40
+* and 85 C; Vt cancels between Mga and Mgx, so process moves it little
+XPga1 gax pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; 4 units into Mga
+XPga2 gax pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPga3 gax pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPga4 gax pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf1 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; 8 units through Rg set V0
+XPgf2 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf3 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf4 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf5 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf6 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf7 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf8 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XMga ga ga vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32   ; IC about 0.2
+XMgx pgt ga xg vss sky130_fd_pr__nfet_01v8 w=184 l=2 nf=23 ad=27.84 as=27.84 pd=198.96 ps=198.96   ; sets the nominal auxiliary current: 1.7 uA a trim unit at tt, 27 C
+XRg xg vss vss sky130_fd_pr__res_high_po w=1 l=13   ; 4.7 kohm
+XPt1 ptx pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; diode of the trim units
+
 * AUXILIARY CURRENT: (4 + code) Ispec units, nominal code 100
-XPu0a u0 pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6   ; 4 fixed units, one instance a unit for matching
-XPu0b u0 pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XPu0c u0 pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XPu0d u0 pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XPu0a c0 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; 4 fixed units, one instance a unit for matching
+XPu0b c0 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPu0c c0 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPu0d c0 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XSu0 iaux vss u0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XPu1 u1 pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6   ; trim0, 1 unit
+XPu1 c1 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; trim0, 1 unit
 XSu1 iaux t0_b u1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XPu2a u2 pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6   ; trim1, 2 units
-XPu2b u2 pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XPu2a c2 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; trim1, 2 units
+XPu2b c2 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XSu2 iaux t1_b u2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XPu3a u3 pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6   ; trim2, 4 units
-XPu3b u3 pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XPu3c u3 pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XPu3d u3 pgs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XPu3a c3 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; trim2, 4 units
+XPu3b c3 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPu3c c3 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPu3d c3 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XSu3 iaux t2_b u3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XSe3 iaux_g en_b iaux vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   ; trim legs need the enable too
-XMd6a iaux_g iaux_g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6   ; two units
-XMd6b iaux_g iaux_g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMd6a iaux_g iaux_g vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6   ; two units; 8 um2 a unit: this mirror sets M5c's current
+XMd6b iaux_g iaux_g vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XRsa iaux_g vsink_aux vss sky130_fd_pr__res_high_po w=0.35 l=54   ; 50 kohm
 XCsa vsink_aux vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; 1 pF
 XPk6 vsink_aux en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   ; parks M6 off
 XPk6b iaux_g en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* CASCODES OF THE ISPEC MIRRORS: every unit at one Vsd whatever the supply, so the sink and the
+* trim currents stay within 1 % from 1.62 to 1.98 V
+XDpk vpk vpk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; vpk about 1.0 V under vdd: units at 0.3 V Vsd
+XNpk vpk ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 5 uA
+XKsa na vpk pax vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKsb pgs vpk pbx vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKsq nq vpk pqx vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK3_1 vsink vpk p3x vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64   ; one for each Mp3
+XK3_2 vsink vpk p3x vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
+XK3_3 vsink vpk p3x vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
+XK3_4 vsink vpk p3x vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
+XKga ga vpk gax vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XKgf xg vpk gfx vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XKt pgt vpk ptx vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKu0 u0 vpk c0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XKu1 u1 vpk c1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKu2 u2 vpk c2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKu3 u3 vpk c3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * OUTPUT-STAGE REPLICA (1:2.5, beside M3, M4, M5 and M6)
 XM3c_1 vdd vgm_i so_r so_r sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; M3 copy, drain at vdd as M3's
@@ -116,31 +162,31 @@ XM5c_5 vdd vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=1
 XM5c_6 vdd vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM5c_7 vdd vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM5c_8 vdd vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM6ca s5c vsink_aux vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6   ; two units as Md6: M5c carries the trim current
-XM6cb s5c vsink_aux vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XM6ca s5c vsink_aux vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6   ; two units as Md6: M5c carries the trim current
+XM6cb s5c vsink_aux vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * MAIN REPLICA LOOP: Mgm holds so_r at its own Vgs; near the lowest supply the loop may run
 * out of headroom, and so_r then sits lower, which the auxiliary loop follows
-XMp4 vgm_i pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.6 as=4.6 pd=19.5 ps=19.5   ; 10 uA
+XMp4 vgm_i pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 10 uA
 XKgm vgm_i vkg dgm vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6   ; cascode, keeps Mgm's drain low and fixed
-XMgm dgm so_r vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=18.6 as=18.6 pd=80 ps=80   ; deep weak inversion, so_r about 0.4 V
+XMgm dgm so_r vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=13.92 pd=103.08 ps=103.08   ; deep weak inversion: so_r 0.38 V at ff_hot keeps M4 out of triode (0.30 V there cost 19 dB of IM3 improvement); at ss_cold, 1.62 V, vgm_i then sits 0.05 V under vdd and Mp4 leaves saturation
 XCgm vgm_i vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; 1 pF dominant pole
 
 * AUXILIARY REPLICA LOOP: an OTA holds s5c at so_r, so M5c sees M5's three terminal voltages
 * pfet followers lift both inputs by one Vsg, so the nfet pair has headroom at 0.3 V inputs
-XPb1 fr pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6   ; 5 uA
-XPf1 vss so_r fr vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.6 as=4.6 pd=19.5 ps=19.5   ; matched pair of followers, 64 um2 each for offset
-XPb2 f5 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XPf2 vss s5c f5 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.6 as=4.6 pd=19.5 ps=19.5
+XPb1 fr pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.6 as=4.6 pd=19.5 ps=19.5   ; 5 uA; 128 um2: its offset reaches the OTA input as gm(Pb)/gm(Pf), near 0.85
+XPf1 vss so_r fr vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=9.3 as=9.3 pd=37 ps=37   ; matched pair of followers, 256 um2 each for offset
+XPb2 f5 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.6 as=4.6 pd=19.5 ps=19.5
+XPf2 vss s5c f5 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=9.3 as=9.3 pd=37 ps=37
 XNa ca fr ta vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; input pair
 XNb cb f5 ta vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XKa om fr ca vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6   ; low-Vt cascodes on the input level: the pair keeps Vds near Vgs(N) - Vgs(K) at every corner
-XKb vga_i fr cb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XKa om fr ca vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; low-Vt cascodes on the input level: the pair keeps Vds near Vgs(N) - Vgs(K) at every corner
+XKb vga_i fr cb vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNt ta ib1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6   ; 20 uA tail from the ib1 mirror
 XLa la om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=8 ad=18.6 as=18.6 pd=74 ps=74   ; cascoded mirror load: both sides at one Vsd whatever vga_i is
 XLb lb om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=8 ad=18.6 as=18.6 pd=74 ps=74
-XCa om vpc la vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.3 as=9.3 pd=37 ps=37
-XCb vga_i vpc lb vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.3 as=9.3 pd=37 ps=37
+XCa om vpc la vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32   ; L = 2 um: the two sides sit 0.4 V apart at ff_hot
+XCb vga_i vpc lb vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32
 XDpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; 80 times the cascodes' current density: about 0.15 V across La and Lb
 XNpc vpc ib1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6   ; 10 uA
 XCga vga_i vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; 1 pF dominant pole

@@ -96,3 +96,54 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - Not built yet: the model and its fitter are to fit complex K1, K3 and K5 to the
        fundamental's amplitude and phase, with a quadrature path in the Verilog-A model.
      - listed in ``signoff/pending``
+   * - A1
+     - The kit's MOS cards have rgatemod = 0, so M1 has no gate resistance in any run; 11 ohm of
+       one-end-contacted fingers gives NF 5.04 dB at ss, 1.62 V, 85 C, res and cap high.
+     - serious
+     - M1's fingers are contacted at both ends in the drawing, and Rg1, a res_generic_po bar of
+       3.4 ohm (4.0 ohm at res high) sized from the drawn fingers, sits in series with M1's gate in
+       lna_core, so schematic and extracted runs count it. The bar itself is drawn too, so the
+       drawn gate carries about twice what the runs count (about 0.05 dB of NF). M1 runs at 20 % more
+       current for noise at that crossing (NF_SSHOT).
+     - row nf_ss_hot_low_supply (noise bench, ss_cold's process, supply and passives at 85 C)
+   * - A2
+     - The startup bench wired the coils at 4.5, 0.9 and 1.5 nH, not lna_top's 6.8, 0.85 and 1.7 nH.
+     - minor
+     - One definition of the coils, the subcircuit ``lna_coils`` in lna_top.spice, used by lna_top
+       and by every bench that wires the blocks by hand (startup, loops, replica).
+     - startup bench
+   * - A3
+     - A design note said that the auxiliary's copy runs at half the trim current.
+     - minor
+     - The note was wrong and is corrected in ``doc/failures.md``: the copy carries the whole trim
+       current (two sink units against two diode units) and M5 2.5 times that.
+     - replica bench
+   * - A4
+     - lna_core's comment said the MIM top plate is kept off g1 and tank.
+     - minor
+     - Reworded before the drawing: the top plates (c0, met4) are on g1 and tank, the met3 bottom
+       plates on in, src and vdd, as drawn.
+     - extracted sparam and noise
+   * - A5
+     - The loops bench read overshoot with the wrong sign for a falling step, which a max() hid.
+     - minor
+     - Each loop's overshoot is the excursion past the final value in the step's own direction over
+       the step's size; a falling copy of the steps read 4.0 % on a 5.3 mV step.
+     - row loop_stability
+   * - H1
+     - At 85 C the tracking bias cancelled less than fixed gates (11.1 against 12.9 dB at tt).
+     - serious
+     - ``study/aux_temp.py`` measured the cancelling auxiliary current at -40, 27 and 85 C at tt, ss
+       and ff: at tt 26, 36 and 65 uA, against a flat 32 uA from the bias. The trim units now mirror
+       a current that runs a fixed voltage under a diode, rising with temperature (H1_LAW).
+     - ``make compare``; rows im3_improvement, im3_improvement_mismatch; ``doc/crossings.md``
+   * - H2
+     - At ss_cold vg_main moved 2.9 % and vg_aux 2.2 % from 1.62 to 1.98 V, so a 1 ms ramp
+       ending at 1.98 V settled late.
+     - serious
+     - Partly mended. The Ispec mirrors are cascoded and its pair lengthened, so the sink current
+       moves 0.6 % (it moved 11.7 %). The rest is the main loop's pfet source, which leaves
+       saturation at ss_cold, 1.62 V, because vg_main must sit within 0.05 V of vdd there; a lower
+       so_r gives it room but pushes the sink M4 into triode at ff_hot and cost 19 dB of IM3
+       improvement there (``doc/failures.md``). H2_NOW
+     - replica bench supply sweep; startup at the crossings (``doc/crossings.md``)

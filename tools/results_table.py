@@ -2,7 +2,8 @@
 """Print the README's results table from a sign-off run's spec/table.md and spec/values.csv.
 
 The table keeps the run's row, limit, worst value, corner and status, and adds the value at tt
-(a range where tt has several runs: ramps or mismatch samples).
+(a range where tt has several runs: ramps or mismatch samples) and the netlists the figure comes
+from, read from the configuration's [[cell]] layout keys.
 Usage: python3 tools/results_table.py [build/signoff/lna/spec]
 """
 import csv
@@ -20,13 +21,19 @@ def main(argv):
     for config in ("signoff/lna.limits.toml", "signoff/lna.toml"):
         for row in tomllib.loads(Path(config).read_text()).get("spec", []):
             names[row["about"]] = row["name"]
+    top = tomllib.loads(Path("signoff/lna.toml").read_text())
+    drawn = [c["name"] for c in top.get("cell", []) if c.get("layout")]
+    plain = [c for c in top["library"]["cells"] if c not in drawn]
+    source = "extracted " + ", ".join(drawn) if drawn else "schematic"
+    if drawn and plain:
+        source += "; schematic " + ", ".join(plain)
     typical = {}
     with open(spec / "values.csv", newline="") as fh:
         for rec in csv.DictReader(fh):
             if rec["where"] == "tt" or rec["where"].startswith("tt "):
                 typical.setdefault(rec["row"], []).append(float(rec["value"]))
-    print("| Row | Limit | tt | Worst | Unit | Where | Status |")
-    print("|---|---|---|---|---|---|---|")
+    print("| Row | Limit | tt | Worst | Unit | Where | Status | Netlists |")
+    print("|---|---|---|---|---|---|---|---|")
     for line in rows[2:]:
         cells = [c.strip() for c in line.strip("|").split("|")]
         if cells[0] not in names:
@@ -39,7 +46,7 @@ def main(argv):
             tt = f"{values[0]:.4g}"
         elif values:
             tt = f"{min(values):.4g} to {max(values):.4g}"
-        print(f"| {name}: {about} | {limit} | {tt} | {worst} | {unit} | {where} | {status} |")
+        print(f"| {name}: {about} | {limit} | {tt} | {worst} | {unit} | {where} | {status} | {source} |")
 
 
 if __name__ == "__main__":

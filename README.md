@@ -6,10 +6,12 @@ degeneration drives a low-Q tank, and the tank drives two source followers that 
 node: a main nfet follower in strong inversion and an auxiliary nfet follower in weak inversion.
 Their third-order currents have opposite signs, so the auxiliary cancels the main follower's IM3
 (derivative superposition). The auxiliary's gate is not a fixed voltage. It comes from a copy of
-the auxiliary follower that sits at the same drain, gate and source voltages and carries a current
-proportional to the specific current of its own device type, so the auxiliary stays at a fixed
-inversion coefficient while threshold and mobility move. The main follower's sink comes from the
-same cell, so the main follower keeps its overdrive too.
+the auxiliary follower that sits at the same drain, gate and source voltages, so the auxiliary
+carries a set multiple of the copy's current whatever threshold and mobility do. The copy's current
+follows the law that the cancellation needs: it rises with temperature, because the weak-inversion
+g3 per ampere falls (0.7 and 1.25 times its 27 C value at -40 and 85 C). The main follower's sink
+comes from a specific-current cell, so the main follower keeps its overdrive over process and
+temperature.
 
 ## Block diagram
 
@@ -28,16 +30,18 @@ same cell, so the main follower keeps its overdrive too.
 | cell | ports | contents |
 |---|---|---|
 | `cgm_ref` | vdd vss ib1 ib2 | cascoded beta multiplier (K = 4, res_high_po) with start-up; two 20 uA outputs |
-| `ds_bias` | vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vsink vsink_aux | M1 replica, cascode gate, Ispec cell, output-stage replica with its two loops, 3-bit trim, enable |
-| `lna_core` | vdd vss in src tank vb1 vcas | Cin, Rb1, Cex, M1, M2, C1, Rt |
-| `ds_out` | vdd vss tank out vg_main vg_aux vsink vsink_aux | Cc3, Cc5, Rg3, Rg5, M3, M4, M5, M6, Cout |
-| `lna_top` | rf_in rf_out aux_en trim2 trim1 trim0 vdd vss | the four cells and the three off-core coils |
+| `ds_bias` | vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vsink vsink_aux | M1 replica, cascode gate, Ispec cell with cascoded mirrors, the auxiliary current's temperature law, output-stage replica with its two loops, 3-bit trim, enable (drawn) |
+| `lna_core` | vdd vss in src tank vb1 vcas | Cin, Rb1, Cex, Rg1 (M1's gate resistance), M1, M2, C1, Rt (drawn) |
+| `ds_out` | vdd vss tank out vg_main vg_aux vsink vsink_aux vdd_aux vss_aux | Cc3, Cc5, Rg3, Rg5, M3 in an isolated p-well, M4, M5 (drains on vdd_aux), M6 (sources on vss_aux), Cout (drawn) |
+| `lna_top` | rf_in rf_out aux_en trim2 trim1 trim0 vdd vss | the four cells and the coils; ties vdd_aux and vss_aux to vdd and vss |
+| `lna_coils` | rf_in in src tank vdd vss | the three off-core coils: Lg 6.8 nH, Ls 0.85 nH, Lt 1.7 nH, the one definition every bench uses |
 | `ind_q10` | a b | lumped coil, series R for Q = 10 at 2.44 GHz |
 
 | pin | function |
 |---|---|
 | aux_en | high: auxiliary follower on; low: its current and gate are parked and M3 keeps its current |
-| trim2..0 | auxiliary current of (4 + code) Ispec units; nominal code 100 |
+| trim2..0 | auxiliary current of (4 + code) units of the temperature-law current; nominal code 100 |
+| vdd_aux, vss_aux (ds_out) | M5's drains and M6's sources, tied to vdd and vss in lna_top, so that a test reads the auxiliary current and its sink apart |
 
 ## Results
 
@@ -67,18 +71,48 @@ set the power-on bench to 4 ps, on 2026-12-24 (its `spec/table.md` and `spec/val
 The power-on run reads +5.2 dBm of IIP3 where the two-tone bench reads about +8 dBm at tt. The
 power-on run reads 5 us after a 1 us ramp, when vg_main is still 1 % under its operating point.
 
+## Layout
+
+`layout/draw.py` draws lna_core, ds_out and ds_bias from the kit's layers with klayout.db into
+`build/gds/`, with the straight wiring of each block and its ports labelled on metal. Each drawn
+block has a configuration of kind analog of its own (`signoff/lna_core.toml`, `signoff/ds_out.toml`,
+`signoff/ds_bias.toml`): zero DRC errors in KLayout's deck and in Magic, an LVS match with its
+schematic, and one row on that block alone on its extracted netlist. `signoff/lna.toml` simulates
+every LNA bench with the three blocks extracted (capacitance only) and cgm_ref as schematic; the
+coils stay lumped.
+
+| block | row of its own | drawn | matching |
+|---|---|---|---|
+| lna_core | S11 with its coils at most -6 dB | M1 and M2 as 50 shared 3 um fingers, M1's gate contacted at both ends, MIM top plates on g1 and tank | M1 and M2 share their drain-source strips |
+| ds_out | follower gain into 50 ohm at least -10 dB | M3 in an isolated p-well over deep n-well, M4, M5 and M6 rows in a guard ring, Cout as four MIM units | each follower and sink in one row of unit fingers |
+| ds_bias | auxiliary loop offset at most 1.5 mV | 153 devices in two stacks of rows either side of a met3 channel | Ispec, law and trim units in one array with end dummies; OTA pair and followers in common centroid; M4c with Md4 in its middle, M5c, M6c and Md6 in arrays with dummies; M3c in its own isolated p-well |
+
+The copies in ds_bias are not drawn beside their originals in ds_out, because the blocks are drawn
+apart; `signoff/pending` lists it.
+
+![lna_core](layout/lna_core.png)
+![ds_out](layout/ds_out.png)
+![ds_bias](layout/ds_bias.png)
+
 ## Use
 
-The whole circuit at typical, every bench, with its figures printed:
+The three drawn blocks into `build/gds/` (KLayout's Python, `$PYTHON_EXE`), then the whole
+circuit at typical, every bench, with its figures printed:
 
+    make layout
     make tt
+
+Records outside CI, each writing its table into the project: `make compare` (tracking against
+fixed gates), `make crossings` (every bench at six process, supply and temperature crossings,
+`doc/crossings.md`), `python3 study/aux_temp.py` (the cancelling auxiliary current against
+temperature) and `python3 study/mismatch.py` (the mismatch budget, `doc/mismatch.md`).
 
 What CI runs (tests, then `signoff run` on every configuration in `signoff/`, then the pending list):
 
     bash .ci/run        # installs what it needs; `make check` once installed
 
-The project needs `signoff`, the sign-off command of this environment, besides ngspice 45 and the
-SKY130 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command of this environment, besides ngspice 45, KLayout
+with its Python module, Magic, netgen and the SKY130 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason;
 the list also holds the parts of the specification that are not built yet.
 
@@ -90,9 +124,11 @@ the list also holds the parts of the specification that are not built yet.
 | `benches/` | ngspice decks of the sign-off benches |
 | `tiltproof/` | the two-tone and settling reads that the benches' post scripts run |
 | `tests/` | pytest tests of those reads; `tests/cases/` holds the inputs the project wrote |
-| `study/` | the auxiliary-type study, its table and plot (not a sign-off bench) |
-| `signoff/` | configuration, the locked limits, the pending list |
-| `doc/` | design review, design failures, CPU per bench |
+| `layout/` | `draw.py`, the klayout.db script that draws lna_core, ds_out and ds_bias, and a picture of each |
+| `study/` | studies and comparisons outside the sign-off: auxiliary type, auxiliary current against temperature, tracking against fixed gates, crossings, mismatch |
+| `signoff/` | configurations (the whole LNA and each drawn block), the locked limits, the pending list |
+| `tests/faults/` | the planted faults, patches applied to a copy by `signoff run` |
+| `doc/` | design review, design failures, crossings, mismatch budget, CPU per bench |
 | `tools/` | the generator of the results table above |
 
 ## Auxiliary type

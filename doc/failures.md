@@ -70,7 +70,7 @@ Fix: low-Vt cascodes gated from the lifted input itself, so the pair keeps Vds n
 ## Cancellation lost at higher tank gain
 Seen: raising Rp from 100 to 146 ohm (for S21 of at least 10 dB at ss_cold) cut the IM3 improvement at tt from 26 to 8 dB.
 Cause: the larger swing on M5's gate moved the weak-inversion auxiliary's optimum to a lower current; the trim sweep at tt improved monotonically down to its lowest code.
-Fix: the auxiliary's copy runs at half the trim current (two diode units against one copy unit, then 1:2.5 against M5); the improvement is back to 21 dB at tt, with 17 and 10 dB at ss_cold and ff_hot.
+Fix: a lower auxiliary current. The copy M5c carries the whole trim current (its two sink units M6c mirror the two diode units Md6 one to one) and M5 carries 2.5 times that, 31 uA at tt with code 100 (replica bench); the improvement is back to 21 dB at tt, with 17 and 10 dB at ss_cold and ff_hot.
 
 ## Mismatch moved the main follower's current
 Seen: in 30 mismatch samples the supply current spread from 9 to 15 mA and 13 samples improved IM3 by less than 6 dB.
@@ -96,3 +96,53 @@ Fix: none adopted. The 4.6 mA stage stays: the auxiliary already cancels the sum
 Seen: the power-on bench read an IIP3 of -1.0 dBm where the two-tone bench read +8.1 dBm at tt; tones started at 6 us instead of 3 us still read +0.5 dBm.
 Cause: two things. Its step of 10 ps (chosen to keep the ramp cheap): the two-tone deck run at 10 ps reads +1.0 dBm, with the cancelled IM3 17 dB high. And its tones started at 3 us, when vg_main was still 4 % under its final value (the startup bench gives 3.0 us after the 0.9 us crossing at tt); at 4 ps and 3 us it still read -0.8 dBm.
 Fix: the power-on bench steps at 4 ps like the two-tone bench and starts the tones at 5 us; one run costs about 25 CPU-minutes, on one core while the other runs go on.
+
+## Cancellation lost at 85 C with a flat auxiliary current
+Seen: the IM3 improvement fell to 11.1 dB at tt, 85 C (17.6 and 21.3 dB at -40 and 27 C), while the auxiliary current stayed at 32 uA from -40 to 85 C.
+Cause: the auxiliary's weak-inversion g3 per ampere falls with temperature, so the cancelling current rises with it. The sweep of study/aux_temp.py put the optimum at 26, 36 and 65 uA at -40, 27 and 85 C (tt, 1.8 V), and the Ispec cell's current does not move.
+Fix: the trim units mirror a current that runs a fixed voltage under a diode (Mga, Mgx, Rg in ds_bias), 0.68 and 1.25 times its 27 C value at -40 and 85 C, set 15 % above the 27 C optimum.
+
+## A current law that left the low-supply corner behind
+Seen: the first version of that law, centred on the 27 C optimum, improved IM3 by 25.9 dB at ff_hot but by only 11.0 dB at ss_cold (17 dB before).
+Cause: the optimum moves with supply as well: 41 uA at ss, -40 C, 1.62 V against 16 uA at 1.98 V (study/aux_temp.py with the locked corners and the crossings), and the law's resistor corner lowers the current at ss_cold.
+Fix: the law's current raised by 15 %; the crossing at ss, 85 C, 1.62 V still wants twice the current it gets (doc/crossings.md).
+
+## Ispec cell moved with the supply
+Seen: from 1.62 to 1.98 V at ss_cold the sink current rose 11.7 % and the trim current fell 5 %, so vg_main moved 2.9 %.
+Cause: the cell's pair (L = 2 um) had its drain on the pfet diode, which follows vdd, and the pfet units had no cascode.
+Fix: low-voltage cascodes (vpk) on every Ispec mirror output and the pair at L = 4 um; the sink current moves 0.6 %.
+
+## Slow Ispec cell after lengthening its pair
+Seen: with the pair at L = 4 um and twice the width, vg_main took 10.3 us to settle after a 1 us ramp at tt.
+Cause: 23 pF of gate on node na, charged by a 1.6 uA unit, after the start-up kick had stopped.
+Fix: the pair's width back to its earlier value at L = 4 um (11 pF); 3.8 us at tt.
+
+## Sink pushed into triode at ff_hot
+Seen: lowering so_r to give the main loop's pfet source headroom at ss_cold, 1.62 V, cut the IM3 improvement at ff_hot from 25.6 to 6.6 dB.
+Cause: so sat at 0.30 V at ff_hot, and the sink M4 left saturation; its drain nonlinearity adds IM3 at so that the auxiliary cannot cancel.
+Fix: so_r at 0.38 V at ff_hot (Mgm 96 um, 10 uA); the main loop's pfet source still runs out of headroom at ss_cold, 1.62 V (vg_main moves 2.6 % from 1.62 to 1.98 V there).
+
+## S21 at ss_cold with the drawn core
+Seen: with lna_core and ds_out extracted, S21 at ss_cold fell from 11.4 to 9.1 dB.
+Cause: the drawn wiring adds capacitance on the tank and on M1's gate, and with the MIM at its high corner the tank peaked at 2.28 GHz.
+Fix: C1 from 2 x 23.5 to 2 x 22.5 um; S21 10.8, 12.2 and 11.4 dB at ss_cold, tt and ff_hot.
+
+## Noise figure at the hot, slow, low-supply crossing
+Seen: 4.92 dB at ss, 85 C, 1.62 V, res and cap high, with M1's gate resistor and the drawn core (limit 5).
+Cause: low gm1 at that crossing; the gate resistor adds about 0.05 dB.
+Fix: M1 at 20 % more current (its replica's source 120 uA); 4.70 dB there, 26 mW at tt.
+
+## Device currents lost in extraction
+Seen: the replica bench failed on the extracted ds_out: no device named xm5_1.
+Cause: extraction renumbers devices, so @m...[id] probes only work on schematics.
+Fix: M5's drains and M6's sources have pins of their own (vdd_aux, vss_aux); the bench reads I5 and I6 with ammeters and judges I5/I6.
+
+## Power-on run with free time steps
+Seen: letting the solver choose its steps (40 ps at most) during the two tones read an IM3 improvement of 4.9 dB where the 4 ps run read 20.7 dB at tt.
+Cause: not separated: the solver's error at larger steps, the read's interpolation between them, or both lie above the cancelled IM3.
+Fix: none that keeps the read: a time-step limit cannot change inside one ngspice transient, and a tstart does not lift it (the same 4 ps steps before it). The power-on run keeps 4 ps from the ramp on.
+
+## Reference current read 6 % high after start-up
+Seen: the startup bench at ss_cold read the reference current 6 % above its operating point 60 us after a 1 us ramp, so the row had no figure.
+Cause: a numerical current in the ammeter under the trapezoidal rule: every node voltage matched the operating point within 0.1 mV, and the diode the ammeter feeds carried the operating point's current.
+Fix: the startup bench integrates with gear; the reference then reads its operating point within 0.01 %.
