@@ -104,7 +104,8 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
        3.4 ohm (4.0 ohm at res high) sized from the drawn fingers, sits in series with M1's gate in
        lna_core, so schematic and extracted runs count it. The bar itself is drawn too, so the
        drawn gate carries about twice what the runs count (about 0.05 dB of NF). M1 runs at 20 % more
-       current for noise at that crossing (NF_SSHOT).
+       current for noise at that crossing: 4.87 dB there with all three blocks extracted
+       (``doc/crossings.md``), against the specification's 5 dB and a design target of 4.5 dB.
      - row nf_ss_hot_low_supply (noise bench, ss_cold's process, supply and passives at 85 C)
    * - A2
      - The startup bench wired the coils at 4.5, 0.9 and 1.5 nH, not lna_top's 6.8, 0.85 and 1.7 nH.
@@ -135,7 +136,9 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - serious
      - ``study/aux_temp.py`` measured the cancelling auxiliary current at -40, 27 and 85 C at tt, ss
        and ff: at tt 26, 36 and 65 uA, against a flat 32 uA from the bias. The trim units now mirror
-       a current that runs a fixed voltage under a diode, rising with temperature (H1_LAW).
+       a current that runs a fixed voltage under a diode, rising with temperature (0.7 and 1.25 times its 27 C value at -40 and 85 C). ``make compare``
+       (extracted, 05:33): 16.2, 17.5 and 18.2 dB at tt -40, 27 and 85 C, 14.8 dB at ss_cold and
+       ff_hot, against 4.0, 17.6, 10.4, 4.3 and 4.7 dB with the gates fixed at their tt 27 C voltages.
      - ``make compare``; rows im3_improvement, im3_improvement_mismatch; ``doc/crossings.md``
    * - H2
      - At ss_cold vg_main moved 2.9 % and vg_aux 2.2 % from 1.62 to 1.98 V, so a 1 ms ramp
@@ -145,5 +148,7 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
        moves 0.6 % (it moved 11.7 %). The rest is the main loop's pfet source, which leaves
        saturation at ss_cold, 1.62 V, because vg_main must sit within 0.05 V of vdd there; a lower
        so_r gives it room but pushes the sink M4 into triode at ff_hot and cost 19 dB of IM3
-       improvement there (``doc/failures.md``). H2_NOW
+       improvement there (``doc/failures.md``). At ss, -40 C, 1.98 V vg_main now moves 2.1 % and
+       vg_aux 1.8 % (``doc/crossings.md``), over the 1 % target; a 1 ms ramp there settles 0.9 us
+       after the crossing, and the startup row holds at every crossing.
      - replica bench supply sweep; startup at the crossings (``doc/crossings.md``)

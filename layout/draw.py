@@ -618,12 +618,14 @@ def ds_bias():
 
     rows = {}                    # name: (segs, pfet, lvt, isolated)
 
-    # PIN LOGIC: inverters, trim switches, parking devices
+    # PIN LOGIC: inverters, trim switches, their dumps to vss, parking devices
     rows["pins_p"] = ([
         (0.84, 0.15, ["en_b", "vdd", "t0_b"], ["aux_en", "trim0"]),
         (0.84, 0.15, ["t1_b", "vdd", "t2_b"], ["trim1", "trim2"]),
         (2, 0.15, ["u0", "iaux", "u1"], ["vss", "t0_b"]),
         (2, 0.15, ["u2", "iaux", "u3"], ["t1_b", "t2_b"]),
+        (2, 0.15, ["u1", "vss", "u2"], ["trim0", "trim1"]),
+        (2, 0.15, ["u3", "vss"], ["trim2"]),
         (2, 0.15, ["iaux_g", "iaux"], ["en_b"])], True, False, False)
     rows["pins_n"] = ([
         (0.42, 0.15, ["en_b", "vss", "t0_b"], ["aux_en", "trim0"]),

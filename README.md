@@ -45,31 +45,39 @@ temperature.
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of the commit that
-set the power-on bench to 4 ps, on 2026-12-24 (its `spec/table.md` and `spec/values.csv`, turned into this table by `tools/results_table.py`, which generated the table below). Every figure comes from the schematic netlists: no block is drawn yet. The verdict of that run was SIGNOFF OPEN: every row is met at tt, ss_cold and ff_hot except model_iip3, whose model is not built yet (see `signoff/pending`).
+RESULTS_PLACEHOLDER
 
-| Row | Limit | tt | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|---|
-| s21: S21 at 2.44 GHz | at least 9 | 13.11 | 10.62 | dB | ss_cold | met on the schematic |
-| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 8.144 | 2.4613 | dBm | ff_hot | met on the schematic |
-| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 21.24 | 10.114 | dB | ff_hot | met on the schematic |
-| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 6.722 to 23.76 | 6.7216 | dB | tt sample 19 | met on the schematic |
-| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 3.026 | 3.5089 | dB | ss_cold | met on the schematic |
-| s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -25 | -15.408 | dB | ss_cold | met on the schematic |
-| power: supply power at typical | at most 30 | 24.46 | 24.464 | mW | tt | met on the schematic |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 |  |  | dB |  | not measured |
-| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 3 | 4.1875 | us | ss_cold tramp=1e-06 | met on the schematic |
-| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.077 | 1.0578 |  | ff_hot | met on the schematic |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 7.399e-05 | 0.00025819 | mV | ss_cold | met on the schematic |
-| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 13.1 | 10.596 | dB | ss_cold | met on the schematic |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | 5.197 | 5.1972 | dBm | tt | met on the schematic |
-| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 8.144 | 2.4613 | dBm | ff_hot | met on the schematic (stretch) |
-| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 21.24 | 21.24 | dB | tt | met on the schematic (stretch) |
-| replica_ratio: I(M5)/I(M5 copy) within 3% of N = 2.5 by .op: the copy sits at M5 terminal voltages | at most 3 | 0.1158 | 2.6116 | % | ff_hot | met on the schematic |
-| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 4.119 | 4.8871 | % | ff_hot | met on the schematic |
+## Tracking bias against fixed gates
 
-The power-on run reads +5.2 dBm of IIP3 where the two-tone bench reads about +8 dBm at tt. The
-power-on run reads 5 us after a 1 us ramp, when vg_main is still 1 % under its operating point.
+A comparison, not part of the IP (`make compare`, `study/compare.py`): the two-tone pair on the
+circuit as built, and on the same circuit with both follower gates driven from fixed voltages
+equal to their tt 27 C operating point (vg_main 1.4841 V, vg_aux 1.0401 V) through the same
+filters, as published designs bias them. Run of 2026-12-24 05:33 UTC, lna_core, ds_out and ds_bias
+extracted, cgm_ref as schematic (`study/compare.md` has the cell hashes).
+
+| condition | IM3 improvement, tracking (dB) | IM3 improvement, fixed gates (dB) | IIP3, tracking (dBm) | IIP3, fixed gates (dBm) |
+|---|---|---|---|---|
+| tt, -40 C | 16.20 | 3.96 | 6.23 | -0.00 |
+| tt, 27 C | 17.50 | 17.57 | 7.39 | 7.42 |
+| tt, 85 C | 18.23 | 10.40 | 7.27 | 3.78 |
+| ss_cold | 14.83 | 4.32 | 5.41 | -0.28 |
+| ff_hot | 14.80 | 4.69 | 5.39 | 2.09 |
+
+The tracking bias keeps at least 14.8 dB everywhere; fixed gates lose 7.8 to 12.2 dB of it away
+from the point where they were set.
+
+![compare](study/compare.png)
+
+## Auxiliary current against temperature
+
+`study/aux_temp.py` moves the auxiliary gate off the bias with an ideal source on the whole LNA
+(a study, schematic, 1.8 V, nominal passives) and finds the current that cancels IM3 at -40, 27 and
+85 C for tt, ss and ff, beside the current the bias delivers at code 100. The cancelling current
+rises with temperature (20, 32 and 64 uA at tt), because the weak-inversion g3 per ampere falls,
+and a flat current (the first circuit's 32 uA) lost the cancellation at 85 C. The bias now delivers
+24, 37 and 46 uA. Run of 2026-12-24 05:33 UTC (`study/aux_temp.csv`).
+
+![aux_temp](study/aux_temp.png)
 
 ## Layout
 
@@ -85,7 +93,7 @@ coils stay lumped.
 |---|---|---|---|
 | lna_core | S11 with its coils at most -6 dB | M1 and M2 as 50 shared 3 um fingers, M1's gate contacted at both ends, MIM top plates on g1 and tank | M1 and M2 share their drain-source strips |
 | ds_out | follower gain into 50 ohm at least -10 dB | M3 in an isolated p-well over deep n-well, M4, M5 and M6 rows in a guard ring, Cout as four MIM units | each follower and sink in one row of unit fingers |
-| ds_bias | auxiliary loop offset at most 1.5 mV | 153 devices in two stacks of rows either side of a met3 channel | Ispec, law and trim units in one array with end dummies; OTA pair and followers in common centroid; M4c with Md4 in its middle, M5c, M6c and Md6 in arrays with dummies; M3c in its own isolated p-well |
+| ds_bias | auxiliary loop offset at most 1.5 mV | 165 devices in two stacks of rows either side of a met3 channel | Ispec, law and trim units in one array with end dummies; OTA pair and followers in common centroid; M4c with Md4 in its middle, M5c, M6c and Md6 in arrays with dummies; M3c in its own isolated p-well |
 
 The copies in ds_bias are not drawn beside their originals in ds_out, because the blocks are drawn
 apart; `signoff/pending` lists it.

@@ -146,3 +146,13 @@ Fix: none that keeps the read: a time-step limit cannot change inside one ngspic
 Seen: the startup bench at ss_cold read the reference current 6 % above its operating point 60 us after a 1 us ramp, so the row had no figure.
 Cause: a numerical current in the ammeter under the trapezoidal rule: every node voltage matched the operating point within 0.1 mV, and the diode the ammeter feeds carried the operating point's current.
 Fix: the startup bench integrates with gear; the reference then reads its operating point within 0.01 %.
+
+## Main follower's current spread in the mismatch run
+Seen: with the auxiliary law in place, 30 mismatch samples at tt on the extracted core gave a worst IM3 improvement of 3.2 dB (limit 6).
+Cause: the main follower's current came from one 5 um finger (Md4) and the Ispec cell's 16 um2 units; 12 % less I3 costs 7 to 11 dB (doc/mismatch.md).
+Fix: Md4 as four fingers with four sources, every Ispec and trim unit at 64 um2, larger OTA follower sources and M6 units; the worst of 30 at tt is 9.2 dB on the schematic.
+
+## Trim step kicked the auxiliary loop
+Seen: after the units grew to 64 um2, the loops bench read 22 % overshoot at ss_cold (limit 20), on the schematic as on the drawing.
+Cause: a trim group switched off was left open, so its unit's drain rose to vdd; switching it back on pulled 5 mV out of pgt, and the larger gate area on pgt took 1.5 us to recover.
+Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim pin (XSd1..3), so the unit's drain stays put; the overshoot is under 0.1 % at tt, ss_cold and ff_hot.

@@ -261,3 +261,19 @@ under 6 dB.
 - The two-tone points of the now state, so that its budget reads in dB (see above).
 - signoff sim can't set the trim code (the bench holds the pins as fixed sources) and can't take an
   8-pin ds_out since the benches include cells/ds_out.spice with ten; the script writes its own decks.
+
+## The design as committed
+
+The sizing of variant B is now in cells/, with the auxiliary current's temperature law and the
+main loop at so_r 0.38 V at ff_hot. 30 samples at each corner on the schematics,
+`signoff sim signoff/lna.toml twotone --corner C --schematic --samples 30` (tt 05:15 to 05:25,
+ss_cold and ff_hot 05:33 to 06:05):
+
+| corner | nominal, dB | worst of 30, dB | median, dB | sigma, dB | under 10 dB |
+|---|---|---|---|---|---|
+| tt | 19.72 | 9.23 (sample 28) | 18.38 | 4.46 | 1 |
+| ss_cold | 16.12 | 11.54 (sample 21) | 15.69 | 2.84 | 0 |
+| ff_hot | 23.60 | 12.06 (sample 2) | 19.83 | 4.75 | 0 |
+
+The design target, 10 dB in the worst of 30 on the schematic, is missed by one sample at tt
+(9.23 dB). The extracted figure at tt is the sign-off run's (README).
