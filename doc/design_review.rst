@@ -32,7 +32,9 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - serious
      - The copy M5c has its drain on vdd like M5, its gate on the same filtered node, and its
        source held at the replica of ``so`` by an OTA loop; the loop's inputs are lifted by
-       matched pfet followers. Measured ratio error 0.1 % at tt and 2.6 % at ff_hot.
+       matched pfet followers. The bench reads I5/I6 with ammeters on M5's and M6's own pins, since
+       extraction renames devices: 0.12 % at tt and 1.83 % at ff_hot (clean-clone CI run). The planted
+       fault aux_copy_diode, the copy wired as a diode, is caught by this row.
      - row replica_ratio (bench replica, .op, every corner)
    * - R3
      - S21 lands at 8.8 to 10 dB, not 12, once body effect and the coupling divider are counted.

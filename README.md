@@ -45,7 +45,36 @@ temperature.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit c961c0a
+with an empty HOME, on 2026-12-24 (its `spec/table.md` and `spec/values.csv`, turned into this
+table by `tools/results_table.py`, which generated the table below). lna_core, ds_out and ds_bias
+are simulated from their extracted layouts and cgm_ref from its schematic (the Netlists column);
+signoff's status reads "on the schematic" because cgm_ref has no layout. The three block
+configurations passed DRC, LVS and their own rows, and both planted faults were caught. The verdict
+of that run was SIGNOFF FAIL, because the power-on run did not finish within its 45 minutes on the
+extracted core; that row is now listed in `signoff/pending`, with model_iip3, whose model is not
+built yet.
+
+| Row | Limit | tt | Worst | Unit | Where | Status | Netlists |
+|---|---|---|---|---|---|---|---|
+| s21: S21 at 2.44 GHz | at least 9 | 12.72 | 11.424 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 7.392 | 5.3789 | dBm | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 17.5 | 14.785 | dB | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 9.429 to 22.28 | 9.4293 | dB | tt sample 24 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 3.223 | 3.5857 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -17.16 | -12.423 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| power: supply power at typical | at most 30 | 28.84 | 28.843 | mW | tt | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 |  |  | dB |  | not measured | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 6.726 | 6.9681 | us | ff_hot tramp=1e-06 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.089 | 1.0662 |  | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 0.0001582 | 0.00048019 | mV | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 12.73 | 11.403 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 |  |  | dBm |  | not measured | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 7.392 | 5.3789 | dBm | ff_hot | met on the schematic (stretch) | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 17.5 | 17.495 | dB | tt | met on the schematic (stretch) | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| replica_ratio: I(M5)/I(M6) within 3% of 1 by .op: M5 follows its copy and M6 sinks 2.5 times the copy's current, so this holds when the copy sits at M5's terminal voltages | at most 3 | 0.1185 | 1.8291 | % | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 0.004819 | 0.61233 | % | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.8741 | dB | ss_cold temp=85 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
 
 ## Tracking bias against fixed gates
 

@@ -52,3 +52,22 @@ most 1 % over 1.62 to 1.98 V):
 - ss_rclow: vg_aux movement over 1.62 to 1.98 V (%) 2.278 (-1 to 1)
 - ff_rchigh: IM3 improvement 6.692 (at least 12)
 - ff_rchigh: vg_main movement over 1.62 to 1.98 V (%) -1.794 (-1 to 1)
+
+## Loop overshoot after the trim dump switches
+
+The table above was run before the switched-off trim groups were dumped to vss (XSd1..3 in
+ds_bias, `doc/failures.md`), when a trim step kicked the auxiliary loop by 12 to 24 %. Only the
+loops bench depends on that change (the operating point and every other bench are the same), so it
+alone was run again on 2026-12-24 at 06:25 UTC, `signoff sim study/crossings.toml loops --corner C`
+with the drawn blocks as committed:
+
+| crossing | auxiliary loop (%) | main loop (%) |
+|---|---|---|
+| ss_hot_lv | 0.03 | 0.11 |
+| ff_hot_lv | 0.00 | 0.01 |
+| ff_cold_hv | 0.00 | 0.00 |
+| ss_cold_hv | 0.02 | 0.01 |
+| ss_rclow | 0.00 | 0.01 |
+| ff_rchigh | 0.02 | 0.02 |
+
+This section was added by hand below the part that `study/crossings.py` writes.
