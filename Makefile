@@ -44,5 +44,11 @@ compare:
 crossings:
 	$(PYTHON) study/crossings.py
 
+# the behavioural model for system simulation, compiled for ngspice's pre_osdi
+.PHONY: model
+model:
+	mkdir -p build/model
+	openvaf model/lna.va -o build/model/lna.osdi
+
 clean:
 	rm -rf build spec

@@ -7,7 +7,9 @@
 .include cells/ind_q10.spice
 .include cells/lna_top.spice
 .param vdd=1.8
-.param tone_start=5u
+* tones once every bias is within 2 % (the startup row: 1.87 us after the 1.62 V crossing at
+* 0.9 us, extracted, tt)
+.param tone_start=3u
 
 * SUPPLY RAMP AND STATIC PINS (code 100, through 1 kohm, following the supply)
 Vdd vdd 0 pwl(0 0 1u {vdd})
@@ -39,9 +41,9 @@ destroy all
 save v(rf_out) i(vdd) v(xdut.ib1) v(xdut.vg_main) v(xdut.vg_aux)
 * 4 ps as in twotone: at 10 ps the cancelled IM3 reads 17 dB high
 tran 4p $tstop 0 4p uic
-meas tran vref_ib1_v find v(xdut.ib1) at=4.9u
-meas tran vg_main_v find v(xdut.vg_main) at=4.9u
-meas tran vg_aux_v find v(xdut.vg_aux) at=4.9u
+meas tran vref_ib1_v find v(xdut.ib1) at=2.9u
+meas tran vg_main_v find v(xdut.vg_main) at=2.9u
+meas tran vg_aux_v find v(xdut.vg_aux) at=2.9u
 linearize v(rf_out)
 set wr_vecnames
 wrdata poweron.txt v(rf_out)

@@ -29,10 +29,10 @@ XMp2 vkg pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=12.6 ps=1
 XMkg vkg vkg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6   ; long diode, about 1.15 V
 
 * SINK GATE (vsink): from the Ispec cell, so the main follower keeps its overdrive over corners
-XMp3_1 p3x pgs vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99   ; four sources for Md4's four fingers; W/L 47, not 56: the 64 um2 units of pgs sit in another model bin
-XMp3_2 p3x pgs vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99
-XMp3_3 p3x pgs vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99
-XMp3_4 p3x pgs vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99
+XMp3_1 p3x pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99   ; four sources for Md4's four fingers; W/L 47, not 56: the 64 um2 units of pgs sit in another model bin
+XMp3_2 p3x pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99
+XMp3_3 p3x pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99
+XMp3_4 p3x pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99
 XMd4_1 vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; four M4 fingers, M4 at 20:1: one finger alone set I3 within 6 %
 XMd4_2 vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMd4_3 vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -53,22 +53,41 @@ XCsp pgs vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 0.2 pF, loop settles witho
 XMsd ib2 nq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; nq sits near 0.9 V when running: holds ib2 within tens of mV of vss
 XMst pgs ib2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
+* PGS_B: the mirrors' gates driven by a cascoded diode, so the Ispec cell loads only its own
+* units (15 pF on pgs had held its last approach to a time constant near 3 us)
+XPc1 pcx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; 4 units copy the cell's current
+XPc2 pcx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPc3 pcx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPc4 pcx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XKc nc vpk pcx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNc nc nc vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; 72 um2 each, strong inversion
+XNd pgs_b nc vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPd1 pdx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; 4 units, the diode of pgs_b
+XPd2 pdx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPd3 pdx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPd4 pdx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XKd pgs_b vpk pdx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* start-up clamps: pgs_b and pgt held within one lvt threshold of pgs, so neither slews down
+* from vdd on a few uA; at the operating point both sit within tens of mV of pgs and are off
+XQb vss pgs pgs_b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQt vss pgs pgt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * AUXILIARY CURRENT LAW: the cancellation wants more auxiliary current as temperature rises
 * (the weak-inversion g3 per ampere falls), so the trim units mirror Mgx, which runs V0 = 14 uA x
 * 4.7 kohm under its diode Mga: exp(-V0/n Ut) gives 0.68 and 1.25 times the 27 C current at -40
 * and 85 C; Vt cancels between Mga and Mgx, so process moves it little
-XPga1 gax pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; 4 units into Mga
-XPga2 gax pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPga3 gax pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPga4 gax pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf1 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; 8 units through Rg set V0
-XPgf2 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf3 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf4 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf5 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf6 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf7 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf8 gfx pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPga1 gax pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; 4 units into Mga
+XPga2 gax pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPga3 gax pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPga4 gax pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf1 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; 8 units through Rg set V0
+XPgf2 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf3 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf4 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf5 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf6 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf7 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XPgf8 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XMga ga ga vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32   ; IC about 0.2
 XMgx pgt ga xg vss sky130_fd_pr__nfet_01v8 w=184 l=2 nf=23 ad=27.84 as=27.84 pd=198.96 ps=198.96   ; sets the nominal auxiliary current: 1.7 uA a trim unit at tt, 27 C
 XRg xg vss vss sky130_fd_pr__res_high_po w=1 l=13   ; 4.7 kohm

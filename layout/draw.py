@@ -634,9 +634,9 @@ def ds_bias():
         (0.42, 0.15, ["vga_i", "vss"], ["en_b"])], False, False, False)
 
     # ISPEC, LAW AND TRIM UNITS: one array of 64 um2 units in two rows, dummies at the ends
-    groups = [(("gfx", "pgs"), 8), (("c0", "pgt"), 4), (("c3", "pgt"), 4), (("gax", "pgs"), 4),
-              (("c2", "pgt"), 2), (("pbx", "pgs"), 1), (("pax", "pgs"), 1), (("pqx", "pgs"), 1),
-              (("ptx", "pgt"), 1), (("c1", "pgt"), 1)]
+    groups = [(("gfx", "pgs_b"), 8), (("c0", "pgt"), 4), (("c3", "pgt"), 4), (("gax", "pgs_b"), 4),
+              (("pcx", "pgs"), 4), (("pdx", "pgs_b"), 4), (("c2", "pgt"), 2), (("pbx", "pgs"), 1),
+              (("pax", "pgs"), 1), (("pqx", "pgs"), 1), (("ptx", "pgt"), 1), (("c1", "pgt"), 1)]
     order = interleave(groups)
     for name, half in (("units_a", order[0::2]), ("units_b", order[1::2])):
         rows[name] = (dummy_ends([(8, 8, s, g) for s, g in shared(half, "vdd")], "vdd"),
@@ -644,10 +644,11 @@ def ds_bias():
     # their cascodes, lvt, and the two lvt diodes
     casc = [("na", "pax", 2, 1), ("pgs", "pbx", 2, 1), ("nq", "pqx", 2, 1), ("pgt", "ptx", 2, 1),
             ("u1", "c1", 2, 1), ("u2", "c2", 4, 1), ("u0", "c0", 8, 1), ("u3", "c3", 8, 1),
-            ("ga", "gax", 8, 1), ("xg", "gfx", 8, 2)]
+            ("ga", "gax", 8, 1), ("xg", "gfx", 8, 2), ("nc", "pcx", 8, 1), ("pgs_b", "pdx", 8, 1)]
     rows["casc_p"] = ([(w, 0.5, *fingers(d, "vpk", s, n)) for d, s, w, n in casc]
                       + [(10, 0.5, *fingers("vsink", "vpk", "p3x", 4 * 16)),
-                         (1, 2, ["vpk", "vdd"], ["vpk"]), (0.84, 2, ["vpc", "vdd"], ["vpc"])],
+                         (1, 2, ["vpk", "vdd"], ["vpk"]), (0.84, 2, ["vpc", "vdd"], ["vpc"]),
+                         (2, 0.5, ["pgs_b", "vss", "pgt"], ["pgs", "pgs"])],
                       True, True, False)
     # law: Mga beside Mgx
     rows["law_n"] = (dummy_ends([(10, 2, *fingers("ga", "ga", "vss", 8)),
@@ -659,6 +660,7 @@ def ds_bias():
                                    (20, 4, *mb)], "vss"), False, False, False)
     rows["misc_n"] = ([
         (2, 16, ["nq", "vss"], ["nq"]),
+        (6, 12, ["nc", "vss", "pgs_b"], ["nc", "nc"]),
         (4.8, 16, ["xr", "vss"], ["nq"]),
         (4, 0.5, ["ib2", "vss", "ib2"], ["nq", "nq"]),
         (1, 1, ["pgs", "vss"], ["ib2"]),
@@ -675,7 +677,7 @@ def ds_bias():
                         + dummy_ends([(4, 1, s, g) for s, g in shared(pbm, "vdd")], "vdd"),
                         True, False, False)
     # Mp3: its four devices as one row of fingers beside their cascodes
-    p3 = fingers("p3x", "pgs", "vdd", 4 * MP3_NF)
+    p3 = fingers("p3x", "pgs_b", "vdd", 4 * MP3_NF)
     rows["mp3_p"] = (dummy_ends([(finger(MP3_W, MP3_NF), 2, *p3)], "vdd"), True, False, False)
     ib = shared([(d, "ib1") for d in ["ib1", "ib1", "pb", "pb", "ta", "ta", "vpc", "vpk", "vpc",
                                       "ta", "ta", "pb", "pb", "ib1", "ib1"]], "vss")

@@ -1,0 +1,252 @@
+"""Model bench: one-tone sweep on the transistors, K1 K3 K5 fit, Verilog-A model against the transistors."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from tiltproof import onetone, twotone, waveform
+
+F0 = 2.44e9                   # one-tone frequency, Hz
+# available power of the tone: the polynomial holds to about -15 dBm; above it the gain falls
+# fast (7.9 dB at -6 dBm against 12.7 dB, tt, extracted, 2026-12-24) and a fifth-order fit misses
+LEVELS_DBM = [-36, -33, -30, -27, -24, -22, -20, -18, -16.5, -15]
+T0 = 6e-9                     # tank and couplings settled; the 40 ns gate filters barely moved
+PERIODS = 10                  # whole periods of F0 in the one-tone window
+TONE_DBM = -30.0              # the specification's two-tone level, each tone
+R0 = 50.0
+K_B, T_REF = 1.380649e-23, 290.0
+
+# static pins at code 100, through 1 kohm; the follower enabled
+PINS = """Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Ren en aux_en 1k
+Vt2 t2 0 {vdd}
+Rt2 t2 trim2 1k
+Vt1 t1 0 0
+Rt1 t1 trim1 1k
+Vt0 t0 0 0
+Rt0 t0 trim0 1k
+"""
+
+# the solver as in the two-tone bench: at the default reltol the cancelled IM3 read moved by 3 dB
+TIGHT = "option reltol=1e-5 abstol=1e-14 vntol=1e-9"
+
+
+class BenchError(Exception):
+    """A run that failed or left no record."""
+
+
+def transistor_deck(env, body, control):
+    """A deck of the whole LNA: the corner's header, the cells as signed off, lna_top's file."""
+    return "\n".join([
+        "* model bench: " + body.splitlines()[0].lstrip("* "),
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {os.path.join(env['ROOT'], 'cells', 'ind_q10.spice')}",
+        f".include {os.path.join(env['ROOT'], 'cells', 'lna_top.spice')}",
+        PINS.format(vdd=env["SIGNOFF_VDD"]),
+        body,
+        "Xdut rf_in rf_out aux_en trim2 trim1 trim0 vdd 0 lna_top",
+        ".control", "set num_threads=1", control, ".endc", ".end", ""])
+
+
+def onetone_deck(env):
+    """One tone at each level, one transient each; v(s2) is the source's EMF."""
+    body = ("* one tone at 2.44 GHz, levels from -36 to -6 dBm\n"
+            f"Vtone s2 0 dc 0 sin(0 1m {F0})\nRsrc s2 rf_in 50\nRload rf_out 0 50 noisy=0")
+    stop = T0 + PERIODS / F0 + 0.2e-9
+    lines = [TIGHT, "save v(s2) v(rf_in) v(rf_out)", "set wr_vecnames"]
+    for k, p in enumerate(LEVELS_DBM):
+        emf = 2 * onetone.amplitude(p)
+        lines += [f"alter @vtone[sin] = [ 0 {emf:.6e} {F0} ]",
+                  f"tran 4p {stop:.4e} 0 4p",
+                  "linearize v(s2) v(rf_in) v(rf_out)",
+                  f"wrdata onetone_{k:02d}.txt v(s2) v(rf_in) v(rf_out)",
+                  "destroy all"]
+    return transistor_deck(env, body, "\n".join(lines))
+
+
+def twotone_body(dut_lines):
+    return ("* two tones at 2.42 and 2.44 GHz, -30 dBm each\n"
+            "Vtone1 s1 0 dc 0 sin(0 20m 2.42e9)\nVtone2 s2 s1 dc 0 sin(0 20m 2.44e9)\n"
+            "Rsrc s2 rf_in 50\nRload rf_out 0 50\n" + dut_lines)
+
+
+TWOTONE_CONTROL = "\n".join([TIGHT, "save v(rf_out)", "tran 4p 60n 0 4p", "linearize v(rf_out)",
+                             "set wr_vecnames", "wrdata {name} v(rf_out)"])
+
+
+def noise_deck(env):
+    """NF at 2.44 GHz, source and load noiseless with the source's 290 K in the formula."""
+    body = ("* noise figure at 2.44 GHz\nVsrc s 0 dc 0 ac 1\nRsrc s rf_in 50 noisy=0\n"
+            "Rload rf_out 0 50 noisy=0")
+    control = "\n".join([
+        f"noise v(rf_out) Vsrc lin 1 {F0} {F0}", "setplot noise1",
+        f"let nf_db = 10*log10(1 + inoise_spectrum^2/(4*{K_B}*{T_REF}*50))",
+        "print nf_db"])
+    return transistor_deck(env, body, control)
+
+
+def model_deck(osdi, params, control, body):
+    """The compiled module between the same source and load."""
+    return "\n".join([
+        "* model bench: the Verilog-A model " + body.splitlines()[0].lstrip("* "),
+        ".model lna_fit lna_ds " + " ".join(f"{k}={v:.10g}" for k, v in params.items()),
+        body.replace("Xdut", "*"), "Ndut rf_in rf_out 0 lna_fit",
+        ".control", f"pre_osdi {osdi}", "set num_threads=1", control, ".endc", ".end", ""])
+
+
+def run(deck, name, cwd, wait=True):
+    path = os.path.join(cwd, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    log = open(os.path.join(cwd, name + ".log"), "w")
+    p = subprocess.Popen(["ngspice", "-b", path], cwd=cwd, stdout=log, stderr=subprocess.STDOUT)
+    return p.wait() if wait else p
+
+
+def check(code, name, cwd):
+    log = open(os.path.join(cwd, name + ".log")).read()
+    if code != 0 or "rror" in log and "simulation(s) aborted" in log:
+        raise BenchError(f"{name}: ngspice failed (exit {code}); see {name}.log")
+    return log
+
+
+def printed(log, name, what):
+    """A value that ngspice printed as 'what = number' (or 'what[0] = number')."""
+    for line in log.splitlines():
+        left, _, right = line.partition("=")
+        if left.strip() in (what, what + "[0]") and right.strip():
+            try:
+                return float(right.split()[0])
+            except ValueError:
+                break
+    raise BenchError(f"{name}: no line '{what} = number' in {name}.log")
+
+
+def phasor(t, v, f, t0, periods):
+    """Complex amplitude X of v = Re{X exp(j 2 pi f t)} over whole periods from t0."""
+    n = 400 * periods
+    grid = t0 + np.arange(n) * (periods / f) / n
+    x = waveform.resample(t, v, grid)
+    return 2.0 * np.mean(x * np.exp(-2j * np.pi * f * grid))
+
+
+def sweep(cwd):
+    """Incident amplitude A, output phasor Y (phase against the incident wave) and Zin."""
+    rows, zin = [], None
+    for k, p in enumerate(LEVELS_DBM):
+        path = os.path.join(cwd, f"onetone_{k:02d}.txt")
+        rec = waveform.read_wrdata(path)
+        t = rec.time
+        e = phasor(t, rec.vector("v(s2)"), F0, T0, PERIODS)
+        vin = phasor(t, rec.vector("v(rf_in)"), F0, T0, PERIODS)
+        y = phasor(t, rec.vector("v(rf_out)"), F0, T0, PERIODS)
+        a = onetone.amplitude(p)
+        g = y / (e / 2.0)                  # incident wave: half the EMF
+        rows.append((a, g * a))
+        if zin is None:
+            zin = R0 * vin / (e - vin)
+    return rows, zin
+
+
+def write_sweep(rows, path):
+    with open(path, "w") as f:
+        f.write("# one-tone sweep of the transistors at 2.44 GHz, written by tiltproof.modelbench\n")
+        f.write(" ".join(onetone.HEADER) + "\n")
+        for a, y in rows:
+            f.write(f"{a:.9e} {y.real:.9e} {y.imag:.9e}\n")
+
+
+def model_params(fit, rin, nf_db):
+    """Module parameters: x = v(rf_in) is A 2 rin/(rin + 50), so each K_n is scaled back by its power."""
+    s = (rin + R0) / (2.0 * rin)
+    p = {}
+    for name, k, n in (("k1", fit.k1, 1), ("k3", fit.k3, 3), ("k5", fit.k5, 5)):
+        p[name + "r"], p[name + "i"] = (k * s ** n).real, (k * s ** n).imag
+    p.update(rin=rin, rout=R0, fc=F0, nf_db=nf_db)
+    return p
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--va", default="model/lna.va")
+    args = ap.parse_args(argv)
+    env = dict(os.environ)
+    env["ROOT"] = os.getcwd()
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not env.get(key):
+            raise BenchError(f"{key} is not set: run under signoff")
+    cwd = env["SIGNOFF_DIR"]
+
+    # transistors: one-tone sweep and two-tone run side by side, then .noise
+    p1 = run(onetone_deck(env), "onetone", cwd, wait=False)
+    p2 = run(transistor_deck(env, twotone_body(""), TWOTONE_CONTROL.format(name="tr_twotone.txt")),
+             "tr_twotone", cwd, wait=False)
+    c1, c2 = p1.wait(), p2.wait()
+    check(c1, "onetone", cwd)
+    check(c2, "tr_twotone", cwd)
+    log = check(run(noise_deck(env), "noise", cwd), "noise", cwd)
+    tr_nf = printed(log, "noise", "nf_db")
+
+    # fit, and the module's parameters
+    rows, zin = sweep(cwd)
+    sweep_path = os.path.join(cwd, "onetone_sweep.txt")
+    write_sweep(rows, sweep_path)
+    a, y = onetone.read_sweep(sweep_path)
+    fit = onetone.fit(a, y, sweep_path)
+    rin = zin.real
+    params = model_params(fit, rin, tr_nf)
+
+    # the model: compiled here, then two tones and .noise
+    osdi = os.path.join(cwd, "lna.osdi")
+    va = os.path.join(env["ROOT"], args.va)
+    r = subprocess.run(["openvaf", va, "-o", osdi], capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.exists(osdi):
+        raise BenchError(f"openvaf failed on {va}: {r.stderr.strip()}")
+    noise_ctl = "\n".join([
+        f"noise v(rf_out) Vsrc lin 1 {F0} {F0}", "setplot noise1",
+        f"let nf_db = 10*log10(1 + inoise_spectrum^2/(4*{K_B}*{T_REF}*50))", "print nf_db"])
+    body = ("* noise figure at 2.44 GHz\nVsrc s 0 dc 0 ac 1\nRsrc s rf_in 50 noisy=0\n"
+            "Rload rf_out 0 50 noisy=0")
+    log = check(run(model_deck(osdi, params, noise_ctl, body), "model_noise", cwd),
+                "model_noise", cwd)
+    model_nf = printed(log, "model_noise", "nf_db")
+    check(run(model_deck(osdi, params, TWOTONE_CONTROL.format(name="model_twotone.txt"),
+                         twotone_body("")), "model_twotone", cwd), "model_twotone", cwd)
+
+    def two_tone(name):
+        rec = waveform.read_wrdata(os.path.join(cwd, name))
+        lv = twotone.levels(rec.time, rec.vector("v(rf_out)"), 10e-9, 2.42e9, 2.44e9,
+                            path=name)
+        return twotone.single_figures(lv, TONE_DBM)
+
+    tr, mo = two_tone("tr_twotone.txt"), two_tone("model_twotone.txt")
+    fig = onetone.figures(fit, TONE_DBM)
+    out = {
+        "model_k1_re": fit.k1.real, "model_k1_im": fit.k1.imag, "model_k1_db": fig["k1_db"],
+        "model_k3_re": fit.k3.real, "model_k3_im": fit.k3.imag,
+        "model_k5_re": fit.k5.real, "model_k5_im": fit.k5.imag,
+        "model_fit_rms": fit.rms, "model_rin_ohm": rin,
+        "model_onetone_iip3_cubic_dbm": fig["iip3_cubic_dbm"],
+        "model_onetone_iip3_dbm": fig["iip3_dbm"],
+        "model_iip3_dbm": mo["iip3_dbm"], "model_gain_db": mo["gain_db"],
+        "model_tr_iip3_dbm": tr["iip3_dbm"], "model_tr_gain_db": tr["gain_db"],
+        "model_nf_db": model_nf, "model_tr_nf_db": tr_nf,
+        "iip3_err_db": abs(mo["iip3_dbm"] - tr["iip3_dbm"]),
+    }
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, onetone.OnetoneError, waveform.WaveformError, OSError) as e:
+        print(f"modelbench: error: {e}", file=sys.stderr)
+        sys.exit(1)

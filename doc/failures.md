@@ -156,3 +156,16 @@ Fix: Md4 as four fingers with four sources, every Ispec and trim unit at 64 um2,
 Seen: after the units grew to 64 um2, the loops bench read 22 % overshoot at ss_cold (limit 20), on the schematic as on the drawing.
 Cause: a trim group switched off was left open, so its unit's drain rose to vdd; switching it back on pulled 5 mV out of pgt, and the larger gate area on pgt took 1.5 us to recover.
 Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim pin (XSd1..3), so the unit's drain stays put; the overshoot is under 0.1 % at tt, ss_cold and ff_hot.
+
+## Slow start-up of the Ispec cell and of the trim gate
+- Seen: after a 1 us supply ramp vg_main entered its 2 % band only 6.7 us after the 1.62 V
+  crossing (startup bench, tt, extracted), and vg_aux waited until about 4.5 us; the power-on run
+  had to wait 5 us for its tones.
+- Cause: the cell's pgs node carried 15 pF of mirror gates (Mp3, Pga, Pgf), which held the
+  self-biased loop's last approach to a time constant near 3 us; pgt (12 units, 6.5 pF) slewed
+  down from vdd on one 1.7 uA unit.
+- Fix: the mirrors' gates moved to pgs_b, a cascoded diode (Pd, Kd) fed from four copy units
+  through Nc and Nd, so the cell loads only its own units; two lvt clamps (Qb, Qt) keep pgs_b
+  and pgt within one threshold of pgs while starting. Settling after the crossing, 1 us ramp,
+  extracted: 1.87 us (tt), 2.86 us (ss_cold), 1.30 us (ff_hot); the worst of 30 mismatch samples
+  at tt, extracted: 8.91 dB (was 9.43) (signoff sim runs of 2026-12-24).
