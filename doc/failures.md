@@ -169,3 +169,11 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   and pgt within one threshold of pgs while starting. Settling after the crossing, 1 us ramp,
   extracted: 1.87 us (tt), 2.86 us (ss_cold), 1.30 us (ff_hot); the worst of 30 mismatch samples
   at tt, extracted: 8.91 dB (was 9.43) (signoff sim runs of 2026-12-24).
+
+## One-tone fit over too wide a sweep
+- Seen: the model bench's first run (tt, extracted, levels -36 to -6 dBm) gave a model IIP3 of
+  -4.4 dBm against the transistors' +7.8 dBm, with a 1.6 % fit residue.
+- Cause: the gain stays within 0.01 dB up to -21 dBm and then falls 4.9 dB by -6 dBm; a fifth-order
+  polynomial in A cannot follow that knee, and the top levels set K3 and K5.
+- Fix: levels -36 to -15 dBm; the rerun gave 0.86 dB of error and a 0.013 % residue (signoff sim,
+  2026-12-24).
