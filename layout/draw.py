@@ -641,7 +641,7 @@ def ds_bias():
     for name, half in (("units_a", order[0::2]), ("units_b", order[1::2])):
         rows[name] = (dummy_ends([(8, 8, s, g) for s, g in shared(half, "vdd")], "vdd"),
                       True, False, False)
-    # their cascodes, lvt, and the two lvt diodes
+    # their cascodes, lvt, the two lvt diodes and the two start-up clamps
     casc = [("na", "pax", 2, 1), ("pgs", "pbx", 2, 1), ("nq", "pqx", 2, 1), ("pgt", "ptx", 2, 1),
             ("u1", "c1", 2, 1), ("u2", "c2", 4, 1), ("u0", "c0", 8, 1), ("u3", "c3", 8, 1),
             ("ga", "gax", 8, 1), ("xg", "gfx", 8, 2), ("nc", "pcx", 8, 1), ("pgs_b", "pdx", 8, 1)]

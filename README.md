@@ -30,7 +30,7 @@ temperature.
 | cell | ports | contents |
 |---|---|---|
 | `cgm_ref` | vdd vss ib1 ib2 | cascoded beta multiplier (K = 4, res_high_po) with start-up; two 20 uA outputs |
-| `ds_bias` | vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vsink vsink_aux | M1 replica, cascode gate, Ispec cell with cascoded mirrors, the auxiliary current's temperature law, output-stage replica with its two loops, 3-bit trim, enable (drawn) |
+| `ds_bias` | vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vsink vsink_aux | M1 replica, cascode gate, Ispec cell with cascoded mirrors on a buffered rail (pgs_b) and start-up clamps, the auxiliary current's temperature law, output-stage replica with its two loops, 3-bit trim, enable (drawn) |
 | `lna_core` | vdd vss in src tank vb1 vcas | Cin, Rb1, Cex, Rg1 (M1's gate resistance), M1, M2, C1, Rt (drawn) |
 | `ds_out` | vdd vss tank out vg_main vg_aux vsink vsink_aux vdd_aux vss_aux | Cc3, Cc5, Rg3, Rg5, M3 in an isolated p-well, M4, M5 (drains on vdd_aux), M6 (sources on vss_aux), Cout (drawn) |
 | `lna_top` | rf_in rf_out aux_en trim2 trim1 trim0 vdd vss | the four cells and the coils; ties vdd_aux and vss_aux to vdd and vss |
