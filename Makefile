@@ -50,5 +50,15 @@ model:
 	mkdir -p build/model
 	openvaf model/lna.va -o build/model/lna.osdi
 
+# records too long for CI, on the model fitted at each corner (outside CI)
+.PHONY: records
+records:
+	$(PYTHON) study/records.py
+
+# the datasheet's plots from named runs (outside CI)
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py
+
 clean:
 	rm -rf build spec

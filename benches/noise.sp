@@ -38,5 +38,13 @@ let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_max_db = vecmax(nf_db)
 let nf_244_db = nf_db[40]
 print nf_max_db nf_244_db
+
+* datasheet curve, 2.0 to 2.9 GHz, into the run's folder
+noise v(rf_out) Vsrc lin 91 2.0e9 2.9e9
+setplot noise3
+let nf_curve_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+set wr_singlescale
+set wr_vecnames
+wrdata nf_curve.txt nf_curve_db
 .endc
 .end

@@ -58,5 +58,13 @@ let s21db = db(2*v(rf_out))
 meas ac s11_max_db max s11db from=2.40e9 to=2.48e9
 meas ac s21_db find s21db at=2.44e9
 meas ac s21_min_band_db min s21db from=2.40e9 to=2.48e9
+
+* datasheet curves, 1 to 4 GHz, into the run's folder
+ac lin 301 1e9 4e9
+let s21_curve_db = db(2*v(rf_out))
+let s11_curve_db = db(2*v(rf_in) - 1)
+set wr_singlescale
+set wr_vecnames
+wrdata sparam_curves.txt s21_curve_db s11_curve_db
 .endc
 .end

@@ -11,18 +11,18 @@ import numpy as np
 from tiltproof import onetone, twotone, waveform
 
 F0 = 2.44e9                   # one-tone frequency, Hz
-# available power of the tone: the polynomial holds to about -15 dBm; above it the gain falls
-# fast (7.9 dB at -6 dBm against 12.7 dB, tt, extracted, 2026-12-24) and a fifth-order fit misses
-LEVELS_DBM = [-36, -33, -30, -27, -24, -22, -20, -18, -16.5, -15]
+# available power of the tone, up to where the gain has fallen about 0.1 dB: above it the higher
+# orders that a fifth-order fit cannot follow pull K3 (doc/failures.md, the one-tone level range)
+LEVELS_DBM = [-36, -33, -30, -27, -24, -22, -20, -19, -18, -17]
 T0 = 6e-9                     # tank and couplings settled; the 40 ns gate filters barely moved
 PERIODS = 10                  # whole periods of F0 in the one-tone window
 TONE_DBM = -30.0              # the specification's two-tone level, each tone
 R0 = 50.0
 K_B, T_REF = 1.380649e-23, 290.0
 
-# static pins at code 100, through 1 kohm; the follower enabled
+# static pins at code 100, through 1 kohm; aux_en high unless --aux off
 PINS = """Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
+Ven en 0 {en}
 Ren en aux_en 1k
 Vt2 t2 0 {vdd}
 Rt2 t2 trim2 1k
@@ -48,7 +48,7 @@ def transistor_deck(env, body, control):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {os.path.join(env['ROOT'], 'cells', 'ind_q10.spice')}",
         f".include {os.path.join(env['ROOT'], 'cells', 'lna_top.spice')}",
-        PINS.format(vdd=env["SIGNOFF_VDD"]),
+        PINS.format(vdd=env["SIGNOFF_VDD"], en=env.get("AUX_EN", env["SIGNOFF_VDD"])),
         body,
         "Xdut rf_in rf_out aux_en trim2 trim1 trim0 vdd 0 lna_top",
         ".control", "set num_threads=1", control, ".endc", ".end", ""])
@@ -56,7 +56,7 @@ def transistor_deck(env, body, control):
 
 def onetone_deck(env):
     """One tone at each level, one transient each; v(s2) is the source's EMF."""
-    body = ("* one tone at 2.44 GHz, levels from -36 to -6 dBm\n"
+    body = (f"* one tone at 2.44 GHz, {LEVELS_DBM[0]} to {LEVELS_DBM[-1]} dBm\n"
             f"Vtone s2 0 dc 0 sin(0 1m {F0})\nRsrc s2 rf_in 50\nRload rf_out 0 50 noisy=0")
     stop = T0 + PERIODS / F0 + 0.2e-9
     lines = [TIGHT, "save v(s2) v(rf_in) v(rf_out)", "set wr_vecnames"]
@@ -100,20 +100,28 @@ def model_deck(osdi, params, control, body):
         ".control", f"pre_osdi {osdi}", "set num_threads=1", control, ".endc", ".end", ""])
 
 
-def run(deck, name, cwd, wait=True):
+def start(deck, name, cwd):
+    """ngspice on the deck in the background, its output into NAME.log."""
     path = os.path.join(cwd, name + ".sp")
     with open(path, "w") as f:
         f.write(deck)
-    log = open(os.path.join(cwd, name + ".log"), "w")
-    p = subprocess.Popen(["ngspice", "-b", path], cwd=cwd, stdout=log, stderr=subprocess.STDOUT)
-    return p.wait() if wait else p
+    with open(os.path.join(cwd, name + ".log"), "w") as log:
+        return subprocess.Popen(["ngspice", "-b", path], cwd=cwd, stdout=log,
+                                stderr=subprocess.STDOUT)
 
 
-def check(code, name, cwd):
-    log = open(os.path.join(cwd, name + ".log")).read()
-    if code != 0 or "rror" in log and "simulation(s) aborted" in log:
+def finish(p, name, cwd):
+    """The run's log, once it has ended well: exit 0 and no aborted simulation."""
+    code = p.wait()
+    with open(os.path.join(cwd, name + ".log")) as f:
+        log = f.read()
+    if code != 0 or "simulation(s) aborted" in log:
         raise BenchError(f"{name}: ngspice failed (exit {code}); see {name}.log")
     return log
+
+
+def run(deck, name, cwd):
+    return finish(start(deck, name, cwd), name, cwd)
 
 
 def printed(log, name, what):
@@ -168,13 +176,18 @@ def model_params(fit, rin, nf_db):
     p = {}
     for name, k, n in (("k1", fit.k1, 1), ("k3", fit.k3, 3), ("k5", fit.k5, 5)):
         p[name + "r"], p[name + "i"] = (k * s ** n).real, (k * s ** n).imag
-    p.update(rin=rin, rout=R0, fc=F0, nf_db=nf_db)
+    p.update(rin=rin, rout=R0, fc=F0)
+    if nf_db is not None:
+        p["nf_db"] = nf_db
     return p
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--va", default="model/lna.va")
+    ap.add_argument("--aux", choices=["on", "off"], default="on", help="aux_en high or low")
+    ap.add_argument("--fit-only", action="store_true",
+                    help="one-tone sweep and fit only: no two-tone or noise runs, no model")
     args = ap.parse_args(argv)
     env = dict(os.environ)
     env["ROOT"] = os.getcwd()
@@ -182,16 +195,19 @@ def main(argv=None):
         if not env.get(key):
             raise BenchError(f"{key} is not set: run under signoff")
     cwd = env["SIGNOFF_DIR"]
+    if args.aux == "off":
+        env["AUX_EN"] = "0"
 
     # transistors: one-tone sweep and two-tone run side by side, then .noise
-    p1 = run(onetone_deck(env), "onetone", cwd, wait=False)
-    p2 = run(transistor_deck(env, twotone_body(""), TWOTONE_CONTROL.format(name="tr_twotone.txt")),
-             "tr_twotone", cwd, wait=False)
-    c1, c2 = p1.wait(), p2.wait()
-    check(c1, "onetone", cwd)
-    check(c2, "tr_twotone", cwd)
-    log = check(run(noise_deck(env), "noise", cwd), "noise", cwd)
-    tr_nf = printed(log, "noise", "nf_db")
+    p1 = start(onetone_deck(env), "onetone", cwd)
+    if args.fit_only:
+        finish(p1, "onetone", cwd)
+    else:
+        p2 = start(transistor_deck(env, twotone_body(""),
+                                   TWOTONE_CONTROL.format(name="tr_twotone.txt")), "tr_twotone", cwd)
+        finish(p1, "onetone", cwd)
+        finish(p2, "tr_twotone", cwd)
+        tr_nf = printed(run(noise_deck(env), "noise", cwd), "noise", "nf_db")
 
     # fit, and the module's parameters
     rows, zin = sweep(cwd)
@@ -200,7 +216,21 @@ def main(argv=None):
     a, y = onetone.read_sweep(sweep_path)
     fit = onetone.fit(a, y, sweep_path)
     rin = zin.real
-    params = model_params(fit, rin, tr_nf)
+    fig = onetone.figures(fit, TONE_DBM)
+    params = model_params(fit, rin, None if args.fit_only else tr_nf)
+    with open(os.path.join(cwd, "model_params.txt"), "w") as f:
+        f.write("# lna_ds parameters fitted by tiltproof.modelbench"
+                + (" (--fit-only: no nf_db, the module's noiseless default)\n" if args.fit_only else "\n"))
+        f.writelines(f"{k} = {v:.10g}\n" for k, v in params.items())
+    if args.fit_only:
+        out = {"model_k1_re": fit.k1.real, "model_k1_im": fit.k1.imag, "model_k1_db": fig["k1_db"],
+               "model_k3_re": fit.k3.real, "model_k3_im": fit.k3.imag,
+               "model_k5_re": fit.k5.real, "model_k5_im": fit.k5.imag,
+               "model_fit_rms": fit.rms, "model_rin_ohm": rin,
+               "model_onetone_iip3_dbm": fig["iip3_dbm"]}
+        for k, v in out.items():
+            print(f"{k} = {v:.6g}")
+        return 0
 
     # the model: compiled here, then two tones and .noise
     osdi = os.path.join(cwd, "lna.osdi")
@@ -213,11 +243,10 @@ def main(argv=None):
         f"let nf_db = 10*log10(1 + inoise_spectrum^2/(4*{K_B}*{T_REF}*50))", "print nf_db"])
     body = ("* noise figure at 2.44 GHz\nVsrc s 0 dc 0 ac 1\nRsrc s rf_in 50 noisy=0\n"
             "Rload rf_out 0 50 noisy=0")
-    log = check(run(model_deck(osdi, params, noise_ctl, body), "model_noise", cwd),
-                "model_noise", cwd)
-    model_nf = printed(log, "model_noise", "nf_db")
-    check(run(model_deck(osdi, params, TWOTONE_CONTROL.format(name="model_twotone.txt"),
-                         twotone_body("")), "model_twotone", cwd), "model_twotone", cwd)
+    model_nf = printed(run(model_deck(osdi, params, noise_ctl, body), "model_noise", cwd),
+                       "model_noise", "nf_db")
+    run(model_deck(osdi, params, TWOTONE_CONTROL.format(name="model_twotone.txt"),
+                   twotone_body("")), "model_twotone", cwd)
 
     def two_tone(name):
         rec = waveform.read_wrdata(os.path.join(cwd, name))
@@ -226,7 +255,6 @@ def main(argv=None):
         return twotone.single_figures(lv, TONE_DBM)
 
     tr, mo = two_tone("tr_twotone.txt"), two_tone("model_twotone.txt")
-    fig = onetone.figures(fit, TONE_DBM)
     out = {
         "model_k1_re": fit.k1.real, "model_k1_im": fit.k1.imag, "model_k1_db": fig["k1_db"],
         "model_k3_re": fit.k3.real, "model_k3_im": fit.k3.imag,

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Print the README's results table from a sign-off run's spec/table.md and spec/values.csv.
+"""Print the README's results table, or the datasheet's, from a sign-off run's spec/table.md and spec/values.csv.
 
-The table keeps the run's row, limit, worst value, corner and status, and adds the value at tt
-(a range where tt has several runs: ramps or mismatch samples) and the netlists the figure comes
-from, read from the configuration's [[cell]] layout keys.
-Usage: python3 tools/results_table.py [build/signoff/lna/spec]
+The README's table keeps the run's row, limit, worst value, corner and status, and adds the value
+at tt (a range where tt has several runs: ramps or mismatch samples) and the netlists the figure
+comes from, read from the configuration's [[cell]] layout keys. The datasheet's gives each row's
+conditions, least, typical and greatest value over the corners it runs at, and its source.
+Usage: python3 tools/results_table.py [--datasheet] [build/signoff/lna/spec]
 """
 import csv
 import sys
@@ -12,15 +13,30 @@ import tomllib
 from pathlib import Path
 
 
+def conditions(row, corners):
+    """Where a row is judged, from its corners, at and samples keys."""
+    where = ", ".join(row.get("corners", corners))
+    if row.get("samples"):
+        where = f"{row['samples']} mismatch samples at tt"
+    for key, values in row.get("at", {}).items():
+        unit = {"temp": " C", "tramp": " s"}.get(key, "")
+        where += f"; {key} " + ", ".join(f"{v:g}{unit}" for v in values)
+    return where
+
+
 def main(argv):
+    datasheet = "--datasheet" in argv
+    argv = [a for a in argv if a != "--datasheet"]
     spec = Path(argv[1] if len(argv) > 1 else "build/signoff/lna/spec")
     rows = [ln for ln in (spec / "table.md").read_text().splitlines() if ln.startswith("|")]
     if len(rows) < 3:
         sys.exit(f"results_table: {spec / 'table.md'} has no rows")
-    names = {}
+    names, specs = {}, {}
+    corners = [c["name"] for c in tomllib.loads(Path("signoff/lna.limits.toml").read_text())["corner"]]
     for config in ("signoff/lna.limits.toml", "signoff/lna.toml"):
         for row in tomllib.loads(Path(config).read_text()).get("spec", []):
             names[row["about"]] = row["name"]
+            specs[row["name"]] = row
     top = tomllib.loads(Path("signoff/lna.toml").read_text())
     drawn = [c["name"] for c in top.get("cell", []) if c.get("layout")]
     plain = [c for c in top["library"]["cells"] if c not in drawn]
@@ -32,8 +48,12 @@ def main(argv):
         for rec in csv.DictReader(fh):
             if rec["where"] == "tt" or rec["where"].startswith("tt "):
                 typical.setdefault(rec["row"], []).append(float(rec["value"]))
-    print("| Row | Limit | tt | Worst | Unit | Where | Status | Netlists |")
-    print("|---|---|---|---|---|---|---|---|")
+    if datasheet:
+        print("| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |")
+        print("|---|---|---|---|---|---|---|---|---|")
+    else:
+        print("| Row | Limit | tt | Worst | Unit | Where | Status | Netlists |")
+        print("|---|---|---|---|---|---|---|---|")
     for line in rows[2:]:
         cells = [c.strip() for c in line.strip("|").split("|")]
         if cells[0] not in names:
@@ -46,6 +66,12 @@ def main(argv):
             tt = f"{values[0]:.4g}"
         elif values:
             tt = f"{min(values):.4g} to {max(values):.4g}"
+        if datasheet:
+            least, greatest = cells[5], cells[6]
+            origin = ("model fitted to " if name.startswith("model") else "") + source
+            print(f"| {name}: {about} | {conditions(specs[name], corners)} | {least} | {tt} | "
+                  f"{greatest} | {limit} | {unit} | {origin} | {status} |")
+            continue
         print(f"| {name}: {about} | {limit} | {tt} | {worst} | {unit} | {where} | {status} | {source} |")
 
 

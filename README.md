@@ -43,6 +43,9 @@ temperature.
 | trim2..0 | auxiliary current of (4 + code) units of the temperature-law current; nominal code 100 |
 | vdd_aux, vss_aux (ds_out) | M5's drains and M6's sources, tied to vdd and vss in lna_top, so that a test reads the auxiliary current and its sink apart |
 
+The design has no logic: aux_en and trim2..0 are static pins decoded by CMOS inverters inside
+ds_bias, so there is no RTL, no OpenROAD flow, no Icarus reset test and no logic fault.
+
 ## Results
 
 Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit c961c0a
@@ -141,7 +144,9 @@ circuit at typical, every bench, with its figures printed:
 
 Records outside CI, each writing its table into the project: `make compare` (tracking against
 fixed gates), `make crossings` (every bench at six process, supply and temperature crossings,
-`doc/crossings.md`), `python3 study/aux_temp.py` (the cancelling auxiliary current against
+`doc/crossings.md`), `make records` (output and IM3 against input power, and IM3 improvement
+against temperature, on the model fitted at each corner, `study/records.md`), `make plots` (the
+datasheet's curves), `python3 study/aux_temp.py` (the cancelling auxiliary current against
 temperature) and `python3 study/mismatch.py` (the mismatch budget, `doc/mismatch.md`).
 
 What CI runs (tests, then `signoff run` on every configuration in `signoff/`, then the pending list):
@@ -159,14 +164,15 @@ the list also holds the parts of the specification that are not built yet.
 |---|---|
 | `cells/` | hand-written SPICE, one block a file |
 | `benches/` | ngspice decks of the sign-off benches |
-| `tiltproof/` | the two-tone and settling reads that the benches' post scripts run |
+| `tiltproof/` | the two-tone and settling reads that the benches' post scripts run, the one-tone fitter and the model bench |
+| `model/` | `lna.va`, the Verilog-A model, and `check.sp`, its own check deck |
 | `tests/` | pytest tests of those reads; `tests/cases/` holds the inputs the project wrote |
 | `layout/` | `draw.py`, the klayout.db script that draws lna_core, ds_out and ds_bias, and a picture of each |
-| `study/` | studies and comparisons outside the sign-off: auxiliary type, auxiliary current against temperature, tracking against fixed gates, crossings, mismatch |
+| `study/` | studies and comparisons outside the sign-off: auxiliary type, auxiliary current against temperature, tracking against fixed gates, crossings, mismatch, and the records made on the model (`make records`) |
 | `signoff/` | configurations (the whole LNA and each drawn block), the locked limits, the pending list |
 | `tests/faults/` | the planted faults, patches applied to a copy by `signoff run` |
-| `doc/` | design review, design failures, crossings, mismatch budget, CPU per bench |
-| `tools/` | the generator of the results table above |
+| `doc/` | datasheet and its plots (`plots.py`), design review, design failures, crossings, mismatch budget, CPU per bench |
+| `tools/` | the generator of the results table above and of the datasheet's |
 
 ## Auxiliary type
 

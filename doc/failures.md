@@ -177,3 +177,32 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   polynomial in A cannot follow that knee, and the top levels set K3 and K5.
 - Fix: levels -36 to -15 dBm; the rerun gave 0.86 dB of error and a 0.013 % residue (signoff sim,
   2026-12-24).
+
+## Model IIP3 off by 2.2 dB at ff_hot
+- Seen: with levels -36 to -15 dBm the model bench missed its row at ff_hot: model +7.52 against
+  transistors +5.33 dBm, 2.19 dB of error (1.53 dB at ss_cold, 0.86 dB at tt; signoff sim, extracted,
+  2026-12-24).
+- Cause: after cancellation the two-tone IM3 at -30 dBm is a small residue, near -90 dBm. The top
+  levels, where the gain already falls 0.2 to 0.3 dB, carry seventh and higher orders that a
+  fifth-order fit folds into K3 and K5. Refits of one 12-level sweep a corner (same runs) gave
+  errors of 0.88, 1.64 and 2.30 dB (tt, ss_cold, ff_hot) with the top level at -15 dBm, 0.79, 0.98
+  and 1.97 at -16, 0.56, 0.51 and 1.60 at -17, 0.35, 0.16 and 1.29 at -18. A memoryless model also
+  cannot give the transistors' 1.8 dB between lower and upper IM3 at ff_hot, so part of the error
+  stays whatever the levels.
+- Fix: the sweep stops at -17 dBm, where the gain has fallen about 0.1 dB. The top at -18 dBm fitted
+  better but leaves a change of 0.052 dB at tt, at the fitter's 0.05 dB floor. The level range was
+  chosen on these three corners' sweeps, so the rerun below is not an independent check. Rerun with
+  levels -36 to -17 dBm: 0.58, 0.47 and 1.56 dB (signoff sim, extracted, 2026-12-24 16:20 UTC).
+
+## Power-on run too long for CI on the extracted core
+- Seen: with the tones at 3 us (after the faster start-up) the power-on run on the extracted core
+  still did not finish within its 45 minutes (signoff sim at tt, 2026-12-24).
+- Cause: 765 000 steps of 4 ps, at about 6 ms a step for the extracted blocks with the tight
+  tolerances that the cancelled IM3 needs (the two-tone deck, 15 000 steps, took 90 s alone).
+- Tried: free steps up to 1 ns during the tones, on the two-tone deck of the model bench (tt,
+  extracted): IIP3 read -0.62, +3.43 and +5.98 dBm at trtol 7, 1 and 0.2 against +7.78 dBm at fixed
+  4 ps, and each run took longer than the fixed one (4.4 to 6.4 minutes against 1.5). The KLU
+  solver: the same figures to the last printed digit, 21 % faster (71 s against 90 s); every LNA
+  bench now runs with it.
+- Fix: none that fits CI's time: the row stays in `signoff/pending`, and the power-on run is
+  recorded outside CI.
