@@ -202,7 +202,8 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
 - Tried: free steps up to 1 ns during the tones, on the two-tone deck of the model bench (tt,
   extracted): IIP3 read -0.62, +3.43 and +5.98 dBm at trtol 7, 1 and 0.2 against +7.78 dBm at fixed
   4 ps, and each run took longer than the fixed one (4.4 to 6.4 minutes against 1.5). The KLU
-  solver: the same figures to the last printed digit, 21 % faster (71 s against 90 s); every LNA
-  bench now runs with it.
+  solver: the same figures to the last printed digit, 21 % faster (71 s against 90 s), but
+  ngspice 45 runs no .noise under KLU (the noise and model benches failed in a CI run with it on
+  every bench), so the benches keep the default solver.
 - Fix: none that fits CI's time: the row stays in `signoff/pending`, and the power-on run is
   recorded outside CI.
