@@ -533,6 +533,12 @@ def write_md(rows, meta, hashes, path):
 
 def render():
     rows, meta, hashes = read_csv(CSV_PATH)
+    tr = compare_rows()                # study/compare.csv as it is now
+    for row in rows:
+        if row.get("tr_source") == "study/compare.csv" and row["corner"] in tr:
+            (row["tr_im3_improvement_tracking_db"], row["tr_im3_improvement_fixed_db"],
+             row["tr_iip3_tracking_dbm"]) = tr[row["corner"]]
+    write_csv(rows, meta, hashes, CSV_PATH)
     write_md(rows, meta, hashes, HERE / "records.md")
     plot_pout(rows, meta["run"], HERE / "records_pout.png")
     plot_temp(rows, meta["run"], HERE / "records_temp.png")

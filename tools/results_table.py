@@ -55,11 +55,13 @@ def main(argv):
         print("| Row | Limit | tt | Worst | Unit | Where | Status | Netlists |")
         print("|---|---|---|---|---|---|---|---|")
     for line in rows[2:]:
-        cells = [c.strip() for c in line.strip("|").split("|")]
+        # a pipe inside a cell is written \|
+        cells = [c.strip().replace("\x00", "|") for c in line.replace("\\|", "\x00").strip("|").split("|")]
         if cells[0] not in names:
             sys.exit(f"results_table: row {cells[0]!r} is in no configuration")
         name = names[cells[0]]
         about, limit, worst, unit, where, status = cells[0], cells[1], cells[2], cells[3], cells[4], cells[7]
+        about = about.replace("|", "\\|")
         values = typical.get(name, [])
         tt = ""
         if len(values) == 1:

@@ -48,55 +48,69 @@ ds_bias, so there is no RTL, no OpenROAD flow, no Icarus reset test and no logic
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit c961c0a
-with an empty HOME, on 2026-12-24 (its `spec/table.md` and `spec/values.csv`, turned into this
-table by `tools/results_table.py`, which generated the table below). lna_core, ds_out and ds_bias
-are simulated from their extracted layouts and cgm_ref from its schematic (the Netlists column);
-signoff's status reads "on the schematic" because cgm_ref has no layout. The three block
-configurations passed DRC, LVS and their own rows, and both planted faults were caught. The verdict
-of that run was SIGNOFF FAIL, because the power-on run did not finish within its 45 minutes on the
-extracted core; that row is now listed in `signoff/pending`, with model_iip3, whose model is not
-built yet.
+Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 8270e7d
+with an empty HOME, on 2026-12-24 from 17:36 to 18:57 UTC (its `spec/table.md` and
+`spec/values.csv`, turned into this table by `tools/results_table.py`). lna_core, ds_out and
+ds_bias are simulated from their extracted layouts and cgm_ref from its schematic (the Netlists
+column); signoff's status reads "on the schematic" because cgm_ref has no layout. The model rows
+come from the Verilog-A model fitted at each corner. The three block configurations passed DRC, LVS
+and their own rows, and the two planted circuit faults and the layout fault were caught. The
+verdict was SIGNOFF OPEN: the power-on run did not finish within its 45 minutes on the extracted
+core, and that row is listed in `signoff/pending` (run once outside CI it read +9.29 dBm).
 
 | Row | Limit | tt | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
-| s21: S21 at 2.44 GHz | at least 9 | 12.72 | 11.424 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 7.392 | 5.3789 | dBm | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 17.5 | 14.785 | dB | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 9.429 to 22.28 | 9.4293 | dB | tt sample 24 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 3.223 | 3.5857 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| s21: S21 at 2.44 GHz | at least 9 | 12.73 | 11.436 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 7.779 | 5.0382 | dBm | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 18.5 | 14.37 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 8.905 to 24.08 | 8.9054 | dB | tt sample 10 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 3.215 | 3.564 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
 | s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -17.16 | -12.423 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| power: supply power at typical | at most 30 | 28.84 | 28.843 | mW | tt | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 |  |  | dB |  | not measured | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 6.726 | 6.9681 | us | ff_hot tramp=1e-06 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| power: supply power at typical | at most 30 | 26.9 | 26.901 | mW | tt | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.5844 | 1.5622 | dB | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 1.868 | 2.8564 | us | ss_cold tramp=1e-06 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
 | stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.089 | 1.0662 |  | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 0.0001582 | 0.00048019 | mV | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 12.73 | 11.403 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 2.994e-05 | 2.9942e-05 | mV | tt | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 12.74 | 11.414 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
 | function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 |  |  | dBm |  | not measured | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 7.392 | 5.3789 | dBm | ff_hot | met on the schematic (stretch) | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 17.5 | 17.495 | dB | tt | met on the schematic (stretch) | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| replica_ratio: I(M5)/I(M6) within 3% of 1 by .op: M5 follows its copy and M6 sinks 2.5 times the copy's current, so this holds when the copy sits at M5's terminal voltages | at most 3 | 0.1185 | 1.8291 | % | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 0.004819 | 0.61233 | % | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.8741 | dB | ss_cold temp=85 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 7.779 | 5.0382 | dBm | ss_cold | met on the schematic (stretch) | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 18.5 | 18.498 | dB | tt | met on the schematic (stretch) | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| replica_ratio: I(M5)/I(M6) within 3% of 1 by .op: M5 follows its copy and M6 sinks 2.5 times the copy's current, so this holds when the copy sits at M5's terminal voltages | at most 3 | 0.1181 | 1.829 | % | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 0 | 0.28349 | % | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.8591 | dB | ss_cold temp=85 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | at least 9 | 12.74 | 11.425 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | at least -8 | 7.222 | 5.5438 | dBm | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+
+## Model and production IIP3
+
+A production tester measures one tone. `tiltproof/onetone.py` fits a one-tone sweep at 2.44 GHz
+(complex gain against the incident amplitude squared) to complex K1, K3 and K5 and gives the
+two-tone IIP3 at -30 dBm per tone with K5 included. `model/lna.va` is the Verilog-A model that
+carries those coefficients, the matched input resistance and the input noise (`make model`). The
+model bench in `signoff/lna.toml` sweeps the transistors from -36 to -17 dBm at each corner, fits,
+and runs the model and the transistors through the same two-tone transient; the row model_iip3
+holds the two within 2 dB. `doc/datasheet.md` has the coefficients and errors at each corner.
 
 ## Tracking bias against fixed gates
 
 A comparison, not part of the IP (`make compare`, `study/compare.py`): the two-tone pair on the
 circuit as built, and on the same circuit with both follower gates driven from fixed voltages
-equal to their tt 27 C operating point (vg_main 1.4841 V, vg_aux 1.0401 V) through the same
-filters, as published designs bias them. Run of 2026-12-24 05:33 UTC, lna_core, ds_out and ds_bias
+equal to their tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0404 V) through the same
+filters, as published designs bias them. Run of 2026-12-24 17:36 UTC, lna_core, ds_out and ds_bias
 extracted, cgm_ref as schematic (`study/compare.md` has the cell hashes).
 
 | condition | IM3 improvement, tracking (dB) | IM3 improvement, fixed gates (dB) | IIP3, tracking (dBm) | IIP3, fixed gates (dBm) |
 |---|---|---|---|---|
-| tt, -40 C | 16.20 | 3.96 | 6.23 | -0.00 |
-| tt, 27 C | 17.50 | 17.57 | 7.39 | 7.42 |
-| tt, 85 C | 18.23 | 10.40 | 7.27 | 3.78 |
-| ss_cold | 14.83 | 4.32 | 5.41 | -0.28 |
-| ff_hot | 14.80 | 4.69 | 5.39 | 2.09 |
+| tt, -40 C | 17.15 | 3.82 | 6.55 | -0.14 |
+| tt, 27 C | 18.50 | 18.48 | 7.78 | 7.76 |
+| tt, 85 C | 17.49 | 10.89 | 6.86 | 3.97 |
+| ss_cold | 14.37 | 3.49 | 5.04 | -0.83 |
+| ff_hot | 14.70 | 4.60 | 5.33 | 2.03 |
 
-The tracking bias keeps at least 14.8 dB everywhere; fixed gates lose 7.8 to 12.2 dB of it away
-from the point where they were set.
+At these five conditions the tracking bias keeps at least 14.4 dB, and fixed gates lose 6.6 to
+13.3 dB of it away from the point where they were set. Between them the tracking bias gives less:
+8.5 dB at ff, 1.98 V, 27 C (`study/records.md`) and 6.7 dB at the ff crossing with high passives
+(`doc/crossings.md`).
 
 ![compare](study/compare.png)
 

@@ -205,5 +205,6 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   solver: the same figures to the last printed digit, 21 % faster (71 s against 90 s), but
   ngspice 45 runs no .noise under KLU (the noise and model benches failed in a CI run with it on
   every bench), so the benches keep the default solver.
-- Fix: none that fits CI's time: the row stays in `signoff/pending`, and the power-on run is
-  recorded outside CI.
+- Fix: none that fits CI's time: the row stays in `signoff/pending`. The 4 ps run, made once
+  outside CI with KLU (its deck has no .noise), read IIP3 +9.29 dBm and gain 12.71 dB after 73
+  CPU-minutes (100 minutes of wall time beside other runs, 2026-12-24).

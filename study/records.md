@@ -63,17 +63,17 @@ low, built circuit only, no fixed gates).
 
 | corner | temp (C) | improvement, model (dB) | IIP3, model (dBm) | improvement, transistors tracking (dB) | improvement, transistors fixed gates (dB) | IIP3, transistors tracking (dBm) | transistors from |
 |---|---|---|---|---|---|---|---|
-| tt_m40 | -40 | 16.53 | 6.31 | 16.20 | 3.96 | 6.23 | study/compare.csv |
-| tt_p27 | 27 | 17.53 | 7.19 | 17.50 | 17.57 | 7.39 | study/compare.csv |
-| tt_p85 | 85 | 19.31 | 7.76 | 18.23 | 10.40 | 7.27 | study/compare.csv |
-| ss_m40 | -40 | 15.21 | 5.51 | 14.83 | 4.32 | 5.41 | study/compare.csv |
+| tt_m40 | -40 | 16.53 | 6.31 | 17.15 | 3.82 | 6.55 | study/compare.csv |
+| tt_p27 | 27 | 17.53 | 7.19 | 18.50 | 18.48 | 7.78 | study/compare.csv |
+| tt_p85 | 85 | 19.31 | 7.76 | 17.49 | 10.89 | 6.86 | study/compare.csv |
+| ss_m40 | -40 | 15.21 | 5.51 | 14.37 | 3.49 | 5.04 | study/compare.csv |
 | ss_p27 | 27 | 18.17 | 7.62 | 16.35 |  | 6.64 | this run |
 | ss_p85 | 85 | 13.14 | 5.14 | 12.37 |  | 4.71 | this run |
 | ff_m40 | -40 |  |  | 11.11 |  | 3.92 | this run |
 | ff_p27 | 27 | 9.95 | 2.35 | 8.50 |  | 1.54 | this run |
-| ff_p85 | 85 | 17.67 | 6.89 | 14.80 | 4.69 | 5.39 | study/compare.csv |
+| ff_p85 | 85 | 17.67 | 6.89 | 14.70 | 4.60 | 5.33 | study/compare.csv |
 
-Where both exist, the model's improvement is within 2.9 dB of the transistors' (worst ff_p85, +2.9 dB) and its IIP3 within 1.5 dB (worst ff_p85, +1.5 dB).
+Where both exist, the model's improvement is within 3.0 dB of the transistors' (worst ff_p85, +3.0 dB) and its IIP3 within 1.6 dB (worst ff_p85, +1.6 dB).
 
 Of the transistor figures, the improvement is least at ff_p27: 8.5 dB, with 1.5 dBm IIP3; the locked corners tt, ss_cold and ff_hot do not hold that point.
 
@@ -88,8 +88,7 @@ Of the transistor figures, the improvement is least at ff_p27: 8.5 dB, with 1.5 
   quadrature term through ddt, no memory beyond it).
 - The fits are `--fit-only`: no nf_db, so the module is noiseless here.
 - The transistor figures at tt_m40, tt_p27, tt_p85, ss_m40 and ff_p85 come from another run
-  (`study/compare.md` has its cell hashes; ds_bias.spice differs from the cells run here),
-  so they are not of the same cells as the model's fits.
+  (`study/compare.md` has its cell hashes, the same as here).
 - The transistors' level sweep is at tt only; at the other points they ran at -30 dBm alone.
 - No model at ff_m40 with aux_en on: over -36 to -17 dBm the one-tone gain moves
   less than the fitter's 0.05 dB bound, so K3 is not determined there; a fit at that point

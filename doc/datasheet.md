@@ -1,0 +1,242 @@
+# tiltproof-bias: 2.4 GHz derivative-superposition LNA
+
+A low-noise amplifier for the 2.400 to 2.480 GHz receiver of a wireless microcontroller, on
+SKY130 at 1.8 V. A cascode common-source stage with inductive degeneration drives a low-Q tank,
+and the tank drives two nfet source followers into one 50 ohm output. The main follower runs in
+strong inversion and the auxiliary in weak inversion, so their third-order currents cancel at
+the output (derivative superposition). Both follower gates come from replicas: the auxiliary's
+copy sits at the auxiliary's own drain, gate and source voltages and carries a current that rises
+with temperature as the cancellation needs, and the main follower's sink comes from a
+specific-current cell. The cancellation therefore holds over process, supply and temperature
+without per-part trim, where a fixed gate voltage loses it.
+
+## Block diagram
+
+```
+            Lg 6.8 nH                      Lt 1.7 nH to vdd
+ rf_in ----coil---+ lna_core                  |               ds_out
+                  +- Cin -- M1 --- M2 ------ tank --+-- Cc3 -- M3 main (strong inversion) --+
+                  |         |      (vcas)           |                                       so -- Cout -- rf_out
+                  Rb1      Ls 0.85 nH               +-- Cc5 -- M5 aux (weak inversion) -----+
+ cgm_ref --ib1, ib2--> ds_bias --vb1, vcas--> lna_core
+                       ds_bias --vg_main, vg_aux, vsink, vsink_aux--> ds_out
+                       ds_bias <-- aux_en, trim2..0
+```
+
+The three coils are off the core (lumped, Q 10 at 2.44 GHz). lna_core, ds_out and ds_bias are
+drawn; cgm_ref, the constant-gm reference, is a schematic.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| rf_in | input | RF input, 50 ohm, through the off-core gate coil Lg |
+| rf_out | output | RF output into 50 ohm, AC-coupled (Cout 8 pF) |
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground |
+| aux_en | static input | high: auxiliary follower on; low: its current and gate are parked and M3 keeps its current |
+| trim2..0 | static inputs | auxiliary current of (4 + code) units of the temperature-law current; nominal code 100 |
+
+aux_en and trim2..0 are static CMOS pins decoded by inverters inside ds_bias. The design has no
+clocked logic.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| frequency | 2.400 | 2.440 | 2.480 | GHz |
+| source and load impedance | | 50 | | ohm |
+| gate coil Lg, degeneration Ls, tank coil Lt (off core, Q 10) | | 6.8, 0.85, 1.7 | | nH |
+| supply ramp, power-on to settled biases | 1 us | | 1 ms | |
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
+high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+
+## Electrical characteristics
+
+Every row of the specification and the project's own rows, from `signoff run signoff/lna.toml` as
+`.ci/run` ran it on a clean clone (commit 8270e7d, 2026-12-24 17:36 to 18:57 UTC, an empty HOME), turned into this table by
+`python3 tools/results_table.py --datasheet`. Min and Max are over the corners (and samples) the
+row runs at; Typ is the value at tt. lna_core, ds_out and ds_bias are simulated from their extracted
+layouts and cgm_ref from its schematic (the Source column). signoff's status says "on the
+schematic" because cgm_ref has no layout; rows from the model bench say "model". All rows hold at
+trim code 100 with aux_en high unless said.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| s21: S21 at 2.44 GHz | tt, ss_cold, ff_hot | 11.436 | 12.73 | 12.733 | at least 9 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | tt, ss_cold, ff_hot | 5.0382 | 7.779 | 7.779 | at least -8 | dBm | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | tt, ss_cold, ff_hot | 14.37 | 18.5 | 18.498 | at least 6 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | 30 mismatch samples at tt | 8.9054 | 8.905 to 24.08 | 24.078 | at least 6 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | 3.2154 | 3.215 | 3.564 | at most 5 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| s11: S11, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | -24.341 | -17.16 | -12.423 | at most -6 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| power: supply power at typical | tt | 26.901 | 26.9 | 26.901 | at most 30 | mW | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.47288 | 0.5844 | 1.5622 | at most 2 | dB | model fitted to extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | tt, ss_cold, ff_hot; tramp 1e-06 s, 0.001 s | 0 | 0 to 1.868 | 2.8564 | at most 10 | us | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | tt, ss_cold, ff_hot | 1.0662 | 1.089 | 1.1102 | at least 1 |  | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.3094e-05 | 2.994e-05 | 2.9942e-05 | at most 1 | mV | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | tt, ss_cold, ff_hot | 11.414 | 12.74 | 12.739 | at least 9 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | tt |  |  |  | at least -8 | dBm | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | not measured |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | tt, ss_cold, ff_hot | 5.0382 | 7.779 | 7.779 | at least -3 | dBm | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | tt | 18.498 | 18.5 | 18.498 | at least 10 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
+| replica_ratio: I(M5)/I(M6) within 3% of 1 by .op: M5 follows its copy and M6 sinks 2.5 times the copy's current, so this holds when the copy sits at M5's terminal voltages | tt, ss_cold, ff_hot | 0.11807 | 0.1181 | 1.829 | at most 3 | % | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | tt, ss_cold, ff_hot | 0 | 0 | 0.28349 | at most 20 | % | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | ss_cold; temp 85 C | 4.8591 |  | 4.8591 | at most 5 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | tt, ss_cold, ff_hot | 11.425 | 12.74 | 12.738 | at least 9 | dB | model fitted to extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | tt, ss_cold, ff_hot | 5.5438 | 7.222 | 7.2217 | at least -8 | dBm | model fitted to extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+
+The verdict of that run was SIGNOFF OPEN: every row was met but the power-on row, whose run did
+not finish within its 45 minutes (see below). The three block configurations passed DRC, LVS and
+their own rows, and both planted circuit faults and the layout fault were caught.
+
+## Curves
+
+S21 and S11 (left) and NF (right) against frequency at the three corners. `doc/plots.py` made both
+from the runs that `doc/plots/README.md` names.
+
+![sparam](plots/sparam.png)
+![nf](plots/nf.png)
+
+## Tracking bias against fixed gates
+
+The comparison (`make compare`, not part of the IP) runs the two-tone pair on the circuit as
+built and on the same circuit with both follower gates driven from fixed voltages equal to their
+tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0404 V), as published designs bias them (run
+of 2026-12-24 17:36 UTC, extracted core, `study/compare.md`).
+
+| condition | IM3 improvement, tracking (dB) | IM3 improvement, fixed gates (dB) | IIP3, tracking (dBm) | IIP3, fixed gates (dBm) |
+|---|---|---|---|---|
+| tt, -40 C | 17.15 | 3.82 | 6.55 | -0.14 |
+| tt, 27 C | 18.50 | 18.48 | 7.78 | 7.76 |
+| tt, 85 C | 17.49 | 10.89 | 6.86 | 3.97 |
+| ss_cold | 14.37 | 3.49 | 5.04 | -0.83 |
+| ff_hot | 14.70 | 4.60 | 5.33 | 2.03 |
+
+Fixed gates match the tracking bias only where they were set, and lose 6.6 to 13.3 dB of
+improvement elsewhere.
+
+The same comparison against temperature at each process, on the model fitted with aux_en high and
+low at each point (`make records`, run of 2026-12-24 16:51 UTC, `study/records.md`), with the
+transistors' own two-tone pairs beside it:
+
+| process, supply, passives | temp (C) | improvement, model (dB) | improvement, transistors (dB) | fixed gates, transistors (dB) |
+|---|---|---|---|---|
+| tt, 1.8 V, nominal | -40 / 27 / 85 | 16.5 / 17.5 / 19.3 | 17.2 / 18.5 / 17.5 | 3.8 / 18.5 / 10.9 |
+| ss, 1.62 V, high | -40 / 27 / 85 | 15.2 / 18.2 / 13.1 | 14.4 / 16.3 / 12.4 | 3.5 / - / - |
+| ff, 1.98 V, low | -40 / 27 / 85 | not fitted / 9.9 / 17.7 | 11.1 / 8.5 / 14.7 | - / - / 4.6 |
+
+The improvement is lowest at ff and 27 C (8.5 dB on the transistors), a point between the
+sign-off corners, and at the crossing of ff with high passives at 27 C (6.7 dB in `doc/crossings.md`,
+run on the cells before the start-up change).
+Both meet the 6 dB limit with little margin. At ff and -40 C the one-tone fit is refused: the
+gain moves less than 0.05 dB up to -17 dBm.
+
+![records_temp](../study/records_temp.png)
+
+## Production IIP3 from one tone
+
+A production tester measures one tone. We sweep one tone at 2.44 GHz and fit the complex gain
+against the incident amplitude A,
+
+    G(A) = K1 + (3/4) K3 A^2 + (5/8) K5 A^4,
+
+with complex K1, K3 and K5, because after cancellation the third-order residue is not in phase
+with K1 and a fit of the magnitude alone misses it. The two-tone IIP3 at the specification's
+level then follows with K5 included. For two tones of amplitude A, the IM3 product is
+(3/4) K3 A^3 + (25/8) K5 A^5 and the fundamental K1 A + (9/4) K3 A^3 + (25/4) K5 A^5. The
+cubic-only intercept is A_IP3 = (2/sqrt(3)) sqrt(|K1/K3|).
+
+The sweep runs from -36 to -17 dBm available power, in ten levels. Above about -17 dBm the gain
+falls by more than 0.1 dB, and higher orders that a fifth-order fit cannot follow pull K3 away
+(`doc/failures.md`). The fitter is `tiltproof/onetone.py` (`python3 -m tiltproof.onetone SWEEP`),
+which refuses a sweep with too few levels, levels out of order or repeated, missing or
+non-numeric values, or one that never leaves the small-signal region.
+
+The model bench (`python3 -m tiltproof.modelbench`, in `signoff/lna.toml`) makes this sweep on the
+transistors at each corner, fits it, and runs the fitted Verilog-A model and the transistors
+through the same two-tone transient at -30 dBm per tone. From the clean-clone CI run of
+commit 8270e7d, 2026-12-24 17:36 to 18:57 UTC (lna_core, ds_out and ds_bias extracted, cgm_ref schematic; every figure below comes
+from the model bench):
+
+| corner | K1 | K3 (V^-2) | K5 (V^-4) | one-tone IIP3 (dBm) | model two-tone IIP3 (dBm) | transistor two-tone IIP3 (dBm) | error (dB) | NF at 2.44 GHz, model / transistors (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.979 + 4.222j | -3.73 + 23.62j | -2937 - 33225j | +7.22 | +7.19 | +7.78 | 0.58 | 3.18 / 3.18 |
+| ss_cold | 2.899 + 2.341j | -1.32 - 8.94j | -11205 - 8530j | +5.54 | +5.51 | +5.04 | 0.47 | 3.36 / 3.36 |
+| ff_hot | -1.037 + 3.810j | 9.19 + 6.63j | 3338 - 19248j | +6.93 | +6.89 | +5.33 | 1.56 | 3.29 / 3.29 |
+
+The error stays within the specification's 2 dB at every corner. It is largest at ff_hot, where
+the transistors' lower and upper IM3 differ by 1.8 dB and a memoryless model gives both sides
+equal. The level range (-36 to -17 dBm) was chosen by refitting these three corners' sweeps, so
+the table is not an independent test of it (`doc/failures.md`). The bench takes about 6 minutes
+of wall time a corner, two ngspice runs at once for most of it.
+
+![onetone](plots/onetone.png)
+
+## Behavioural model
+
+`model/lna.va` is a Verilog-A module for OpenVAF (`make model` writes `build/model/lna.osdi`, which
+ngspice loads with `pre_osdi`). It has a noiseless input resistance rin from the matched S11, the
+polynomial in the input voltage with in-phase and quadrature parts (the quadrature part as a time
+derivative scaled by the carrier frequency fc), an input-referred noise source set from nf_db, and
+a 50 ohm output. Nothing is fitted inside the module.
+
+    .model lna_fit lna_ds k1r=... k1i=... k3r=... k3i=... k5r=... k5i=... rin=... rout=50 fc=2.44e9 nf_db=...
+    Ndut rf_in rf_out 0 lna_fit
+
+The model bench writes the parameters it fitted at each corner to `model_params.txt` in its run
+folder. The module holds near 2.44 GHz and up to the sweep's top level: one tone of -17 dBm, or two
+tones of about -23 dBm each. It has no memory, so it gives equal lower and upper IM3 where the transistors differ
+by up to 1.8 dB (ff_hot), and it does not model the frequency response away from 2.44 GHz.
+
+Output and IM3 against input power per tone, two tones at 2.42 and 2.44 GHz (`make records`, run
+of 2026-12-24 16:51 UTC, `study/records.md`): the model fitted at each corner as lines, the
+transistors' own two-tone runs at tt as points. Where the two tones' peaks stay inside the fitted
+range (up to about -23 dBm per tone) the model's output agrees with the transistors' to 0.01 dB and
+its IM3 is 3.1 dB high at -40 dBm and 1.2 dB high at -30 dBm per tone. At -20 dBm it still agrees
+(IM3 0.15 dB high). By -10 dBm the polynomial, extrapolated, is 16 dB above the compressing
+transistors, so the model must not be used for blockers above about -20 dBm per tone.
+
+![records_pout](../study/records_pout.png)
+
+## Trim and enable
+
+The auxiliary current is (4 + code) units of the temperature-law current, about 1.7 uA a unit in
+the auxiliary's copy at tt and 27 C, and the auxiliary carries 2.5 times its copy. The nominal code
+100 gives 8 units. One code step is 12.5 % of the nominal current, and codes 000 to 111 span 50 %
+to 138 % of it. Every row of this sheet holds at code 100, so no part needs trimming. The trim
+remains for characterisation and for a process that moves the cancellation point further than the
+sign-off corners.
+
+With aux_en low the auxiliary follower's current and its sink are parked off and the main follower
+keeps its current. The IM3 improvement rows compare the two states.
+
+## Layout
+
+lna_core, ds_out and ds_bias are drawn by `layout/draw.py` (klayout.db) and pass DRC (KLayout and
+Magic) and LVS in their own configurations. Every LNA bench simulates their extracted netlists
+(capacitance only) with cgm_ref as schematic and the coils lumped.
+
+![lna_core](../layout/lna_core.png)
+![ds_out](../layout/ds_out.png)
+![ds_bias](../layout/ds_bias.png)
+
+## Not met or not built
+
+- Power-on row (function_poweron): the whole circuit from a 1 us supply ramp, then the two tones in
+  the same run, has no figure on the extracted core. At 4 ps steps from the ramp on it takes well
+  over CI's 45 minutes, and free time steps read the cancelled IM3 wrongly (`doc/failures.md`).
+  It stands in `signoff/pending`. Run once outside CI (the same deck at tt, 4 ps, 73
+  CPU-minutes, 2026-12-24) it read an IIP3 of +9.29 dBm and a gain of 12.71 dB.
+- The copies M3c, M4c, M5c and M6c in ds_bias are not drawn beside their originals in ds_out,
+  because the blocks are drawn apart. Gradients between the blocks are therefore not matched.
+  Random mismatch is in the 30-sample row.
+- Design targets beyond the specification, from `doc/crossings.md` (run on the cells before the
+  start-up change): IM3 improvement under 12 dB at three crossings (6.7 dB at ff with high
+  passives, 27 C), NF 4.87 dB at ss, 85 C, 1.62 V, and vg_main and vg_aux moving up to 2.3 % over
+  1.62 to 1.98 V against a 1 % target. The worst of 30 mismatch samples is 8.91 dB on the
+  extracted core against a 10 dB target for the schematic.
+- The one-tone estimate needs the gain to move at least 0.05 dB over the sweep. At ff and -40 C it
+  does not, and the fitter refuses the sweep.
+- CI takes about an hour on eight cores against a 30-minute aim (`doc/cpu.md`).
