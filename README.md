@@ -159,7 +159,8 @@ circuit at typical, every bench, with its figures printed:
 Records outside CI, each writing its table into the project: `make compare` (tracking against
 fixed gates), `make crossings` (every bench at six process, supply and temperature crossings,
 `doc/crossings.md`), `make records` (output and IM3 against input power, and IM3 improvement
-against temperature, on the model fitted at each corner, `study/records.md`), `make plots` (the
+against temperature, on the model fitted at each corner, `study/records.md`; it exits non-zero
+while the fit at ff, 1.98 V, -40 C is refused, as its note records), `make plots` (the
 datasheet's curves), `python3 study/aux_temp.py` (the cancelling auxiliary current against
 temperature) and `python3 study/mismatch.py` (the mismatch budget, `doc/mismatch.md`).
 
