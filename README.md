@@ -192,7 +192,8 @@ the list also holds the parts of the specification that are not built yet.
 ## Auxiliary type
 
 The study in `study/aux_type.py` sweeps the auxiliary current at tt on the LNA's own input stage
-with ideal follower biases. With the main follower at 10 fingers (128 uA/um) the nfet auxiliary
+with ideal follower biases (its run is the `study/aux_type.csv` committed with 5a67862 on
+2026-12-23, on the schematics of that commit, before the tank retune and the drawn core). With the main follower at 10 fingers (128 uA/um) the nfet auxiliary
 reaches 21.4 dB of IM3 improvement at 60 uA and keeps at least 15 dB from 39 to 140 uA, so over
 +-40 % of its optimum. A pfet auxiliary on the shared node peaks at 18.8 dB but wants its gate
 near -0.2 V, below vss. With its source on a node of its own, coupled by 10 pF, it gains nothing.

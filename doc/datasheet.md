@@ -188,7 +188,7 @@ a 50 ohm output. Nothing is fitted inside the module.
 The model bench writes the parameters it fitted at each corner to `model_params.txt` in its run
 folder. The module holds near 2.44 GHz and up to the sweep's top level: one tone of -17 dBm, or two
 tones of about -23 dBm each. It has no memory, so it gives equal lower and upper IM3 where the transistors differ
-by up to 1.8 dB (ff_hot), and it does not model the frequency response away from 2.44 GHz.
+by up to 1.8 dB (ff_hot, the model bench of the CI run above), and it does not model the frequency response away from 2.44 GHz.
 
 Output and IM3 against input power per tone, two tones at 2.42 and 2.44 GHz (`make records`, run
 of 2026-12-24 16:51 UTC, `study/records.md`): the model fitted at each corner as lines, the
@@ -203,7 +203,7 @@ transistors, so the model must not be used for blockers above about -20 dBm per 
 ## Trim and enable
 
 The auxiliary current is (4 + code) units of the temperature-law current, about 1.7 uA a unit in
-the auxiliary's copy at tt and 27 C, and the auxiliary carries 2.5 times its copy. The nominal code
+the auxiliary's copy at tt and 27 C (the sizing note in `cells/ds_bias.spice`, not a run), and the auxiliary carries 2.5 times its copy. The nominal code
 100 gives 8 units. One code step is 12.5 % of the nominal current, and codes 000 to 111 span 50 %
 to 138 % of it. Every row of this sheet holds at code 100, so no part needs trimming. The trim
 remains for characterisation and for a process that moves the cancellation point further than the

@@ -208,3 +208,14 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
 - Fix: none that fits CI's time: the row stays in `signoff/pending`. The 4 ps run, made once
   outside CI with KLU (its deck has no .noise), read IIP3 +9.29 dBm and gain 12.71 dB after 73
   CPU-minutes (100 minutes of wall time beside other runs, 2026-12-24).
+
+## One-tone fit refused at ff and -40 C
+- Seen: `make records` (2026-12-24 16:51 UTC) could not fit the model at ff, 1.98 V, -40 C with
+  aux_en high: over -36 to -17 dBm the one-tone gain moved 0.50 %, under the fitter's 0.58 %
+  (0.05 dB) floor, while the transistors' own two-tone pair there gave 11.1 dB of improvement and
+  +3.9 dBm IIP3.
+- Cause: the cancellation is near complete there, so the gain hardly compresses below -17 dBm; the
+  two-tone IM3 still shows at -30 dBm per tone because two tones peak 6 dB higher.
+- Fix: none yet. The fitter keeps refusing rather than returning an undetermined K3; a fit at that
+  point needs one-tone levels above -17 dBm, which the fifth-order fit does not follow at the other
+  corners. The datasheet and `study/records.md` list it.
