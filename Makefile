@@ -55,6 +55,11 @@ model:
 records:
 	$(PYTHON) study/records.py
 
+# idle and 1 ms start-up benches before and after they were shortened (outside CI)
+.PHONY: bench-cost
+bench-cost:
+	$(PYTHON) study/bench_cost.py
+
 # the datasheet's plots from named runs (outside CI)
 .PHONY: plots
 plots:

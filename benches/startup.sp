@@ -41,12 +41,19 @@ echo "v(vg_main)=$&vg_main_op" >> startup_ref.txt
 echo "v(vg_aux)=$&vg_aux_op" >> startup_ref.txt
 let tstop = v(tramp_v) + 60u
 set tstop = "$&tstop"
+* step limit: 10 ns through a 1 us ramp; 100 ns through a slower one, the settle read's 0.1 us
+* (the solver's own steps are shorter wherever a bias moves fast)
+let tmax = 10n
+if v(tramp_v) > 10u
+  let tmax = 100n
+end
+set tmax = "$&tmax"
 destroy all
 save v(vdd) i(Vam1) v(vg_main) v(vg_aux)
 * gear: with the trapezoidal rule the ammeter read up to 6 % off at ss_cold while every node sat
 * at its operating point (a numerical current, not the circuit's)
 option method=gear
-tran 10n $tstop 0 10n uic
+tran 10n $tstop 0 $tmax uic
 set wr_vecnames
 wrdata startup.txt i(Vam1) v(vg_main) v(vg_aux)
 .endc

@@ -1,10 +1,9 @@
-"""Model bench reads: the phasor of a known tone, the module's parameter scaling, printed values and failed runs."""
+"""Model bench reads: the phasor of a known tone and the module's parameter scaling."""
 
 import numpy as np
 import pytest
 
 from tiltproof import modelbench, onetone
-from tiltproof.modelbench import BenchError
 
 F0 = modelbench.F0
 T0 = modelbench.T0
@@ -46,18 +45,3 @@ def test_matched_input_leaves_the_coefficients():
     p = modelbench.model_params(fit, 50.0, None)
     assert p["k3r"] == pytest.approx(-3) and p["k3i"] == pytest.approx(4)
     assert "nf_db" not in p
-
-
-def test_printed_value_and_missing_value():
-    log = "Circuit: x\nnf_db = 3.1833e+00\nnf_db[1] = 9\n"
-    assert modelbench.printed(log, "noise", "nf_db") == pytest.approx(3.1833)
-    with pytest.raises(BenchError, match="no line 'nf_db = number'"):
-        modelbench.printed("nf_db = \nother = 2\n", "noise", "nf_db")
-    with pytest.raises(BenchError):
-        modelbench.printed("nf_db = nan-ish\n", "noise", "nf_db")
-
-
-def test_failed_run_is_an_error(tmp_path):
-    deck = "* broken deck\nV1 a 0 1\nR1 a 0 nosuchvalue\n.control\ntran 1n 10n\n.endc\n.end\n"
-    with pytest.raises(BenchError, match="ngspice failed"):
-        modelbench.run(deck, "broken", str(tmp_path))

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from tiltproof import onetone, twotone, waveform
+from tiltproof.runs import BenchError, finish, printed, run, start
 
 F0 = 2.44e9                   # one-tone frequency, Hz
 # available power of the tone, up to where the gain has fallen about 0.1 dB: above it the higher
@@ -34,10 +35,6 @@ Rt0 t0 trim0 1k
 
 # the solver as in the two-tone bench: at the default reltol the cancelled IM3 read moved by 3 dB
 TIGHT = "option reltol=1e-5 abstol=1e-14 vntol=1e-9"
-
-
-class BenchError(Exception):
-    """A run that failed or left no record."""
 
 
 def transistor_deck(env, body, control):
@@ -98,42 +95,6 @@ def model_deck(osdi, params, control, body):
         ".model lna_fit lna_ds " + " ".join(f"{k}={v:.10g}" for k, v in params.items()),
         body.replace("Xdut", "*"), "Ndut rf_in rf_out 0 lna_fit",
         ".control", f"pre_osdi {osdi}", "set num_threads=1", control, ".endc", ".end", ""])
-
-
-def start(deck, name, cwd):
-    """ngspice on the deck in the background, its output into NAME.log."""
-    path = os.path.join(cwd, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    with open(os.path.join(cwd, name + ".log"), "w") as log:
-        return subprocess.Popen(["ngspice", "-b", path], cwd=cwd, stdout=log,
-                                stderr=subprocess.STDOUT)
-
-
-def finish(p, name, cwd):
-    """The run's log, once it has ended well: exit 0 and no aborted simulation."""
-    code = p.wait()
-    with open(os.path.join(cwd, name + ".log")) as f:
-        log = f.read()
-    if code != 0 or "simulation(s) aborted" in log:
-        raise BenchError(f"{name}: ngspice failed (exit {code}); see {name}.log")
-    return log
-
-
-def run(deck, name, cwd):
-    return finish(start(deck, name, cwd), name, cwd)
-
-
-def printed(log, name, what):
-    """A value that ngspice printed as 'what = number' (or 'what[0] = number')."""
-    for line in log.splitlines():
-        left, _, right = line.partition("=")
-        if left.strip() in (what, what + "[0]") and right.strip():
-            try:
-                return float(right.split()[0])
-            except ValueError:
-                break
-    raise BenchError(f"{name}: no line '{what} = number' in {name}.log")
 
 
 def phasor(t, v, f, t0, periods):

@@ -140,7 +140,7 @@ Fix: M5's drains and M6's sources have pins of their own (vdd_aux, vss_aux); the
 ## Power-on run with free time steps
 Seen: letting the solver choose its steps (40 ps at most) during the two tones read an IM3 improvement of 4.9 dB where the 4 ps run read 20.7 dB at tt.
 Cause: not separated: the solver's error at larger steps, the read's interpolation between them, or both lie above the cancelled IM3.
-Fix: none that keeps the read: a time-step limit cannot change inside one ngspice transient, and a tstart does not lift it (the same 4 ps steps before it). The power-on run keeps 4 ps from the ramp on.
+Fix: the ramp runs at the solver's own steps in a transient of its own, and the tones run at 4 ps in a second one that starts from the first one's node voltages (see the entry on the power-on run's length below).
 
 ## Reference current read 6 % high after start-up
 Seen: the startup bench at ss_cold read the reference current 6 % above its operating point 60 us after a 1 us ramp, so the row had no figure.
@@ -205,9 +205,17 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   solver: the same figures to the last printed digit, 21 % faster (71 s against 90 s), but
   ngspice 45 runs no .noise under KLU (the noise and model benches failed in a CI run with it on
   every bench), so the benches keep the default solver.
-- Fix: none that fits CI's time: the row stays in `signoff/pending`. The 4 ps run, made once
-  outside CI with KLU (its deck has no .noise), read IIP3 +9.29 dBm and gain 12.71 dB after 73
-  CPU-minutes (100 minutes of wall time beside other runs, 2026-12-24).
+- Reference: the 4 ps run, made once outside CI with KLU (its deck has no .noise), read IIP3
+  +9.29 dBm and gain 12.71 dB after 73 CPU-minutes (100 minutes of wall time beside other runs,
+  2026-12-24).
+- Fix: two transients handed on by state (`tiltproof/handoff.py`). `benches/ramp.sp` runs the
+  ramp from 0 V with uic and no operating point, at steps of at most 10 ns, to 3 us, and writes
+  its node voltages. `benches/poweron.sp` includes them as `.ic` lines and runs the tones at 4 ps
+  with the two-tone tolerances. It runs without uic, so its operating point holds every node at
+  its handed-on voltage and only solves the devices' internal body nodes (rbodymod) and the
+  coils' currents. With uic those internal nodes would start at 0 V, which no `.ic` line can
+  reach. The two-stage run read IIP3 +9.30 dBm and gain 12.71 dB, 0.01 dB from the reference, in
+  about 210 CPU-s (signoff sim at tt, extracted, 2026-12-25 00:30 UTC).
 
 ## One-tone fit refused at ff and -40 C
 - Seen: `make records` (2026-12-24 16:51 UTC) could not fit the model at ff, 1.98 V, -40 C with
@@ -219,3 +227,15 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
 - Fix: none yet. The fitter keeps refusing rather than returning an undetermined K3; a fit at that
   point needs one-tone levels above -17 dBm, which the fifth-order fit does not follow at the other
   corners. The datasheet and `study/records.md` list it.
+
+## Idle power read before the biases had settled, after the handover
+- Seen: with the idle bench handed on at 4 us (1 us at 50 ps after it), power read 26.54, 19.44
+  and 36.74 mW at tt, ss_cold and ff_hot against 26.90, 19.71 and 36.46 mW from the one 8 us run,
+  and the peak-to-peak 3e-4 to 2.4e-3 mV against 1.3e-5 to 3.0e-5 mV (signoff sim, extracted,
+  2026-12-25).
+- Cause: at 4 us vg_main sat 0.7 % under its final value at tt. The startup row's 2 % band is met
+  by then, but the supply current still follows the last of the settling.
+- Fix: the handover at 7 us, so the window is 7 to 8 us as in the one-run bench. Power then reads
+  26.901, 19.710 and 36.458 mW, equal to the one-run figures in every printed digit, and the
+  peak-to-peak 3.02e-5, 2.37e-5 and 1.29e-5 mV.
+
