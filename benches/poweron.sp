@@ -26,8 +26,9 @@ Rload rf_out 0 50
 
 .control
 set num_threads=1
-* the two-tone bench's step and tolerances; no uic, so the .ic nodes are held for the start
-option reltol=1e-5 abstol=1e-14 vntol=1e-9
+* the two-tone bench's step and tolerances; no uic, so the .ic nodes are held for the start.
+* KLU: the same figures as the default solver, in a quarter less time.
+option klu reltol=1e-5 abstol=1e-14 vntol=1e-9
 save v(rf_out)
 tran 4p 61n 0 4p
 linearize v(rf_out)

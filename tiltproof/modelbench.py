@@ -33,8 +33,9 @@ Vt0 t0 0 0
 Rt0 t0 trim0 1k
 """
 
-# the solver as in the two-tone bench: at the default reltol the cancelled IM3 read moved by 3 dB
-TIGHT = "option reltol=1e-5 abstol=1e-14 vntol=1e-9"
+# the solver as in the two-tone bench: at the default reltol the cancelled IM3 read moved by 3 dB;
+# KLU in the transient decks only, since ngspice 45 runs no .noise under it
+TIGHT = "option klu reltol=1e-5 abstol=1e-14 vntol=1e-9"
 
 
 def transistor_deck(env, body, control):
