@@ -55,6 +55,11 @@ model:
 records:
 	$(PYTHON) study/records.py
 
+# two-tone pair: cost of step, tolerances, solver and run length (outside CI, hours of CPU)
+.PHONY: twotone-cost
+twotone-cost:
+	$(PYTHON) study/twotone_cost.py --jobs 4
+
 # idle and 1 ms start-up benches before and after they were shortened (outside CI)
 .PHONY: bench-cost
 bench-cost:

@@ -31,20 +31,21 @@ Rload rf_out 0 50
 set num_threads=1
 * tight tolerances: at the default reltol the cancelled IM3 read moved by 3 dB between runs
 option reltol=1e-5 abstol=1e-14 vntol=1e-9
+* KLU: the same figures to every digit, about 30 % less CPU (this deck has no .noise)
+option klu
 save v(rf_out) i(vdd) v(xdut.ib1) v(xdut.vg_main) v(xdut.vg_aux) v(xdut.vb1)
-op
-let idd_on_ma = -i(vdd)*1000
-print idd_on_ma v(xdut.ib1) v(xdut.vb1) v(xdut.vg_main) v(xdut.vg_aux)
+* no separate op: the first point of each transient is its operating point
 tran 4p 60n 0 4p
+let idd_on_ma = -i(vdd)[0]*1000
+print idd_on_ma v(xdut.ib1)[0] v(xdut.vb1)[0] v(xdut.vg_main)[0] v(xdut.vg_aux)[0]
 linearize v(rf_out)
 set wr_vecnames
 wrdata twotone_on.txt v(rf_out)
 destroy all
 alter Ven dc=0
-op
-let idd_off_ma = -i(vdd)*1000
-print idd_off_ma v(xdut.vg_aux)
 tran 4p 60n 0 4p
+let idd_off_ma = -i(vdd)[0]*1000
+print idd_off_ma v(xdut.vg_aux)[0]
 linearize v(rf_out)
 wrdata twotone_off.txt v(rf_out)
 .endc
