@@ -69,10 +69,11 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
    * - R8
      - CI time over 120 minutes on two cores.
      - serious
-     - Two-tone pair about one CPU-minute; a whole sign-off is about 70 CPU-minutes, 23 of them the
-       power-on run at a 4 ps step; the CPU table
-       is in ``doc/cpu.md``.
-     - CI wall time
+     - The power-on and idle benches run the ramp at the solver's own steps and hand its state on
+       to their fixed-step window; the two-tone pair runs under KLU without separate operating
+       points. The clean-clone CI run of 18e6ace took 137 CPU-minutes and 21 minutes on eight
+       cores; the table is in ``doc/cpu.md``.
+     - CI wall time and CPU (``doc/cpu.md``)
    * - R9
      - Unequal coupling ratios make M5's drive larger than M3's.
      - minor
@@ -154,3 +155,17 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
        vg_aux 1.8 % (``doc/crossings.md``), over the 1 % target; a 1 ms ramp there settles 0.9 us
        after the crossing, and the startup row holds at every crossing.
      - replica bench supply sweep; startup at the crossings (``doc/crossings.md``)
+   * - T1
+     - The power-on run needed about 73 CPU-minutes at 4 ps from the ramp on and could not finish
+       in its 45 minutes, so function_poweron had no figure and CI took about 80 minutes; the idle
+       bench spent 775 to 975 s a corner at 50 ps steps to read one power.
+     - serious
+     - Two transients handed on by state (``tiltproof/handoff.py``): ``benches/ramp.sp`` from 0 V
+       with no operating point at steps of at most 10 ns, then ``benches/poweron.sp`` at 4 ps from
+       its node voltages at 3 us, whose operating point only fills in the devices' internal body
+       nodes and the coils' currents. It reads +9.30 dBm against +9.29 dBm from one 4 ps run from
+       the ramp on, in 182 CPU-s. The idle bench hands on at 7 us and reads power and peak-to-peak
+       as the 8 us run did (``study/bench_cost.md``).
+     - row function_poweron in the clean-clone CI run of 18e6ace (met, +9.30 dBm); ``doc/cpu.md``;
+       tests/test_handoff.py
+

@@ -6,6 +6,9 @@ each process's user and system time and its working folder, and keeps the last r
 process whose folder lies under CLONE. A process is read at least once while it runs, so each
 figure falls short of the process's own total by at most one sampling period. The CSV has one
 row a process: pid, command name, folder relative to CLONE, CPU seconds, first and last sight.
+`python3 tools/cpu_watch.py --table OUT.csv` sums it by bench and run point: a run point is a
+folder build/signoff/CONFIG/spec/BENCH/POINT (or one under faults/), and every other process
+counts under its folder's first three parts.
 """
 import csv
 import os
@@ -37,7 +40,42 @@ def sample(root, seen):
         seen[key] = (comm, os.path.relpath(cwd, root), cpu, first, now)
 
 
+def point(folder):
+    """(configuration, bench, point) of a run folder."""
+    parts = folder.split("/")
+    if "spec" in parts:
+        i = parts.index("spec")
+        rest = parts[i + 1:] + ["", ""]
+        return "/".join(parts[2:i]), rest[0], rest[1]
+    return "/".join(parts[:3]), "", ""
+
+
+def table(path):
+    """Markdown: CPU seconds by configuration and bench, with the run points' least and greatest."""
+    runs, total = {}, 0.0
+    with open(path) as f:
+        for row in csv.DictReader(f):
+            cpu = float(row["cpu_s"])
+            total += cpu
+            key = point(row["folder"])
+            runs[key] = runs.get(key, 0.0) + cpu
+    benches = {}
+    for (config, bench, where), cpu in runs.items():
+        benches.setdefault((config, bench), []).append((cpu, where))
+    lines = ["| configuration or folder | bench | runs | CPU a run, least to greatest (s) | CPU in all (min) |",
+             "|---|---|---|---|---|"]
+    for (config, bench), items in sorted(benches.items(), key=lambda kv: -sum(c for c, _ in kv[1])):
+        cpus = [c for c, _ in items]
+        lines.append(f"| {config} | {bench} | {len(items)} | {min(cpus):.0f} to {max(cpus):.0f} "
+                     f"| {sum(cpus) / 60:.1f} |")
+    lines.append(f"| all | | | | {total / 60:.1f} |")
+    return "\n".join(lines)
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--table":
+        print(table(argv[2]))
+        return 0
     if len(argv) != 4:
         print(__doc__.split("\n")[0] + "\nusage: cpu_watch.py PID CLONE OUT.csv", file=sys.stderr)
         return 2

@@ -48,15 +48,16 @@ ds_bias, so there is no RTL, no OpenROAD flow, no Icarus reset test and no logic
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 8270e7d
-with an empty HOME, on 2026-12-24 from 17:36 to 18:57 UTC (its `spec/table.md` and
+Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 18e6ace
+with an empty HOME, on 2026-12-25 from 03:06 to 03:27 UTC (its `spec/table.md` and
 `spec/values.csv`, turned into this table by `tools/results_table.py`). lna_core, ds_out and
-ds_bias are simulated from their extracted layouts and cgm_ref from its schematic (the Netlists
-column); signoff's status reads "on the schematic" because cgm_ref has no layout. The model rows
-come from the Verilog-A model fitted at each corner. The three block configurations passed DRC, LVS
-and their own rows, and the two planted circuit faults and the layout fault were caught. The
-verdict was SIGNOFF OPEN: the power-on run did not finish within its 45 minutes on the extracted
-core, and that row is listed in `signoff/pending` (run once outside CI it read +9.29 dBm).
+ds_bias are simulated from their extracted layouts (capacitance only) and cgm_ref from its
+schematic (the Netlists column); signoff's status reads "on the schematic" because cgm_ref has no
+layout. The model rows come from the Verilog-A model fitted at each corner. The three block
+configurations passed DRC, LVS and their own rows, and the two planted circuit faults and the
+layout fault were caught. The verdict was SIGNOFF PASS for every configuration. The two-tone
+figures at ss_cold carry up to 1.8 dB of numerical error from the 4 ps step (`signoff/pending`,
+`doc/failures.md`); no row is near its limit there.
 
 | Row | Limit | tt | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
@@ -70,9 +71,9 @@ core, and that row is listed in `signoff/pending` (run once outside CI it read +
 | model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.5844 | 1.5622 | dB | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
 | startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 1.868 | 2.8564 | us | ss_cold tramp=1e-06 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
 | stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.089 | 1.0662 |  | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 2.994e-05 | 2.9942e-05 | mV | tt | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 3.016e-05 | 3.0163e-05 | mV | tt | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
 | function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 12.74 | 11.414 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 |  |  | dBm |  | not measured | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | 9.304 | 9.3044 | dBm | tt | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
 | iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 7.779 | 5.0382 | dBm | ss_cold | met on the schematic (stretch) | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
 | im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 18.5 | 18.498 | dB | tt | met on the schematic (stretch) | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
 | replica_ratio: I(M5)/I(M6) within 3% of 1 by .op: M5 follows its copy and M6 sinks 2.5 times the copy's current, so this holds when the copy sits at M5's terminal voltages | at most 3 | 0.1181 | 1.829 | % | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
@@ -80,6 +81,13 @@ core, and that row is listed in `signoff/pending` (run once outside CI it read +
 | nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.8591 | dB | ss_cold temp=85 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
 | model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | at least 9 | 12.74 | 11.425 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
 | model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | at least -8 | 7.222 | 5.5438 | dBm | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+
+The power-on row runs in two transients: the supply ramp from 0 V with no operating point at the
+solver's own steps (`benches/ramp.sp`), then the two tones at 4 ps from the ramp's node voltages at
+3 us (`benches/poweron.sp`, handed on by `tiltproof/handoff.py`). Its +9.30 dBm agrees within
+0.01 dB with one 4 ps run from the ramp on, made outside CI (`doc/failures.md`). The idle bench
+hands on the same way at 7 us. The whole `.ci/run` took 21 minutes and 137 CPU-minutes on eight
+cores (`doc/cpu.md`).
 
 ## Model and production IIP3
 
@@ -161,7 +169,9 @@ fixed gates), `make crossings` (every bench at six process, supply and temperatu
 `doc/crossings.md`), `make records` (output and IM3 against input power, and IM3 improvement
 against temperature, on the model fitted at each corner, `study/records.md`; it exits non-zero
 while the fit at ff, 1.98 V, -40 C is refused, as its note records), `make plots` (the
-datasheet's curves), `python3 study/aux_temp.py` (the cancelling auxiliary current against
+datasheet's curves), `make twotone-cost` and `make bench-cost` (what the two-tone pair, the idle
+bench and the 1 ms start-up cost at other steps and tolerances, `study/twotone_cost.md` and
+`study/bench_cost.md`), `python3 study/aux_temp.py` (the cancelling auxiliary current against
 temperature) and `python3 study/mismatch.py` (the mismatch budget, `doc/mismatch.md`).
 
 What CI runs (tests, then `signoff run` on every configuration in `signoff/`, then the pending list):
@@ -179,7 +189,7 @@ the list also holds the parts of the specification that are not built yet.
 |---|---|
 | `cells/` | hand-written SPICE, one block a file |
 | `benches/` | ngspice decks of the sign-off benches |
-| `tiltproof/` | the two-tone and settling reads that the benches' post scripts run, the one-tone fitter and the model bench |
+| `tiltproof/` | the two-tone and settling reads that the benches' post scripts run, the one-tone fitter, the model bench, and the hand-over of a ramp's state to a fixed-step run (`handoff.py`) |
 | `model/` | `lna.va`, the Verilog-A model, and `check.sp`, its own check deck |
 | `tests/` | pytest tests of those reads; `tests/cases/` holds the inputs the project wrote |
 | `layout/` | `draw.py`, the klayout.db script that draws lna_core, ds_out and ds_bias, and a picture of each |
@@ -187,7 +197,7 @@ the list also holds the parts of the specification that are not built yet.
 | `signoff/` | configurations (the whole LNA and each drawn block), the locked limits, the pending list |
 | `tests/faults/` | the planted faults, patches applied to a copy by `signoff run` |
 | `doc/` | datasheet and its plots (`plots.py`), design review, design failures, crossings, mismatch budget, CPU per bench |
-| `tools/` | the generator of the results table above and of the datasheet's |
+| `tools/` | the generator of the results table above and of the datasheet's, and `cpu_watch.py`, which records the CPU of each run of a sign-off for `doc/cpu.md` |
 
 ## Auxiliary type
 

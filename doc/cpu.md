@@ -1,26 +1,59 @@
 # CPU per bench
 
-One ngspice thread a run. The seconds are the wall time of each run in the clean-clone CI run of
-2026-12-24 (commit 8270e7d, 17:36 to 18:57 UTC), read from the run folders' file times; up to eight
-runs went at once on eight cores, beside other work on the machine, so they bound each run's CPU
-time from above. The whole `.ci/run` took 4839 s (80.7 minutes) of wall time; the spec check of
-`signoff run signoff/lna.toml` took 4587 s, its faults 190 s, and the three block configurations
-(DRC, LVS, extraction, their row, the layout fault) under 30 s each. CPU time was not recorded.
+One ngspice thread a run. The figures are CPU seconds (user and system) of the clean-clone CI run
+of commit 18e6ace on 2026-12-25, 03:06 to 03:27 UTC, with an empty HOME and eight cores. The whole
+`.ci/run` took 20.9 minutes of wall time and 137.3 CPU-minutes (8236 s, `/usr/bin/time -v` around
+it, every child process included). Per-run figures come from `tools/cpu_watch.py`, which sampled
+every process under the clone twice a second and kept each one's last reading, so each figure is
+short of the process's own total by at most half a second. Its table (`--table`) adds up to 136.5
+CPU-minutes. Up to eight runs went at once, so a run's CPU time is above what it takes alone.
 
-| bench | runs in one sign-off | seconds a run (tt, ss_cold, ff_hot) |
-|---|---|---|
-| sparam | 3 | 23, 49, 17 |
-| noise | 4 (with ss_cold at 85 C) | 7, 14, 5; 5 at 85 C |
-| twotone (on and off pair) | 3 + 30 mismatch samples at tt | 401, 420, 363; samples 294 to 460 |
-| idle | 3 | 975, 773, 793 |
-| startup, 1 us ramp | 3 | 74, 92, 55 |
-| startup, 1 ms ramp | 3 | 622, 603, 523 |
-| model (one-tone sweep, fit, model and transistor two-tone, noise) | 3 | 338, 377, 335 |
-| poweron (4 ps from the ramp, tones at 3 us) | 1 (tt) | stopped at its 45-minute limit |
-| replica | 3 | 7, 10, 4 |
-| loops | 3 | 36, 36, 35 |
+| bench | runs in one sign-off | CPU a run (tt, ss_cold, ff_hot), s | CPU in all, min |
+|---|---|---|---|
+| twotone (on and off pair) | 3 + 30 mismatch samples at tt | 166, 155, 157; samples 143 to 174 | 87.5 |
+| idle (ramp to 7 us, then 1 us at 50 ps) | 3 | 272, 266, 263 | 13.3 |
+| model (one-tone sweep, fit, model and transistor two-tone, noise) | 3 | 230, 262, 241 | 12.2 |
+| model under the fault mp1_finger_width | 3 | 223, 225, 208 | 10.9 |
+| startup, 1 us ramp | 3 | 32, 34, 31 | 1.6 |
+| startup, 1 ms ramp | 3 | 56, 58, 53 | 2.8 |
+| poweron (ramp to 3 us, then the tones at 4 ps) | 1 (tt) | 182 | 3.0 |
+| loops | 3 | 31, 34, 29 | 1.5 |
+| sparam | 3 | 8, 16, 7 | 0.5 |
+| noise | 4 (with ss_cold at 85 C) | 4, 10, 4; 4 at 85 C | 0.4 |
+| replica, and under the fault aux_copy_diode | 3 + 3 | 8, 8, 3; 7, 9, 4 | 0.6 |
+| block configurations (extraction, DRC, LVS, their rows, the layout fault) and the LNA's extraction | 3 + 1 | | 0.8 |
+| signoff, make, pytest, pip | | | 1.2 |
 
-signoff started the power-on run 33 minutes into the sign-off, after the two-tone pairs and the
-model bench, and stopped it 45 minutes later, which sets CI's wall time. Run alone outside CI the
-same deck took 73 CPU-minutes (`doc/failures.md`). The extracted blocks make every transient about
-three times slower than the schematics. CI's aim of 30 minutes is missed.
+On two cores the same work would take about 70 minutes of wall time by estimate (not run), inside
+CI's 120.
+
+## What made it fit
+
+Before this run CI took 71 to 81 minutes of wall time, about 270 CPU-minutes by estimate (its CPU
+was not recorded), and the power-on row could not finish.
+
+- Power-on and idle run in two transients (`tiltproof/handoff.py`). `benches/ramp.sp` runs the
+  supply ramp from 0 V with no operating point, at steps of at most 10 ns, and writes its node
+  voltages at the handover. The fixed-step deck then starts from them. The power-on row went from
+  past its 45-minute limit to 182 CPU-s, and reads +9.30 dBm against +9.29 dBm from one 4 ps run
+  from the ramp on (`doc/failures.md`). The idle bench went from 876 to 895 s a corner to 263 to
+  272 s, with equal power and peak-to-peak (`study/bench_cost.md`).
+- The 1 ms start-up steps at 100 ns at most instead of 10 ns. Its records differ by at most
+  0.0005 % of each bias's final value, and every settle time is unchanged (`study/bench_cost.md`).
+- The two-tone pair runs under KLU with no separate operating points, which leaves every figure
+  unchanged and costs 70 % of the old deck's CPU (`study/twotone_cost.md`). A coarser step, a looser
+  reltol or an earlier read window moved a figure by more than 0.2 dB at one of the three corners
+  or the five weakest mismatch samples, so none was taken.
+- The model bench's transient decks run under KLU. At tt the figures were the same in every
+  printed digit (iip3_err_db 0.58442 against 0.58443) and the bench took 318 CPU-s against 408
+  (two `signoff sim` runs side by side, 2026-12-25 around 01:10 UTC). The noise decks keep the
+  default solver, since ngspice 45 runs no .noise under KLU.
+
+## Why one microsecond shows a self-oscillation
+
+The idle window starts from the ramp's state, in which rf_out still moves by tens of nV as the
+biases finish settling (the quiet figure itself, 1.3e-5 to 3.0e-5 mV). A mode that grows from that
+level must rise by about 1e5, or 11.5 time constants, to reach the quiet row's 1 mV. Within the
+1 us window that catches every mode whose envelope grows with a time constant under 87 ns. At
+2.44 GHz that is any resonance whose net negative Q is under about 670, so every oscillation with a
+real excess of loop gain. The 50 ps step is that of the old 8 us bench.

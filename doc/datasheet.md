@@ -57,7 +57,7 @@ high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, from `signoff run signoff/lna.toml` as
-`.ci/run` ran it on a clean clone (commit 8270e7d, 2026-12-24 17:36 to 18:57 UTC, an empty HOME), turned into this table by
+`.ci/run` ran it on a clean clone (commit 18e6ace, 2026-12-25 03:06 to 03:27 UTC, an empty HOME), turned into this table by
 `python3 tools/results_table.py --datasheet`. Min and Max are over the corners (and samples) the
 row runs at; Typ is the value at tt. lna_core, ds_out and ds_bias are simulated from their extracted
 layouts and cgm_ref from its schematic (the Source column). signoff's status says "on the
@@ -76,9 +76,9 @@ trim code 100 with aux_en high unless said.
 | model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.47288 | 0.5844 | 1.5622 | at most 2 | dB | model fitted to extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 | startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | tt, ss_cold, ff_hot; tramp 1e-06 s, 0.001 s | 0 | 0 to 1.868 | 2.8564 | at most 10 | us | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 | stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | tt, ss_cold, ff_hot | 1.0662 | 1.089 | 1.1102 | at least 1 |  | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.3094e-05 | 2.994e-05 | 2.9942e-05 | at most 1 | mV | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.2924e-05 | 3.016e-05 | 3.0163e-05 | at most 1 | mV | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 | function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | tt, ss_cold, ff_hot | 11.414 | 12.74 | 12.739 | at least 9 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | tt |  |  |  | at least -8 | dBm | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | not measured |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | tt | 9.3044 | 9.304 | 9.3044 | at least -8 | dBm | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 | iip3_stretch: stretch: IIP3 at least -3 dBm | tt, ss_cold, ff_hot | 5.0382 | 7.779 | 7.779 | at least -3 | dBm | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
 | im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | tt | 18.498 | 18.5 | 18.498 | at least 10 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
 | replica_ratio: I(M5)/I(M6) within 3% of 1 by .op: M5 follows its copy and M6 sinks 2.5 times the copy's current, so this holds when the copy sits at M5's terminal voltages | tt, ss_cold, ff_hot | 0.11807 | 0.1181 | 1.829 | at most 3 | % | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
@@ -87,9 +87,10 @@ trim code 100 with aux_en high unless said.
 | model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | tt, ss_cold, ff_hot | 11.425 | 12.74 | 12.738 | at least 9 | dB | model fitted to extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 | model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | tt, ss_cold, ff_hot | 5.5438 | 7.222 | 7.2217 | at least -8 | dBm | model fitted to extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 
-The verdict of that run was SIGNOFF OPEN: every row was met but the power-on row, whose run did
-not finish within its 45 minutes (see below). The three block configurations passed DRC, LVS and
-their own rows, and both planted circuit faults and the layout fault were caught.
+The verdict of that run was SIGNOFF PASS. The three block configurations passed DRC, LVS and
+their own rows, and both planted circuit faults and the layout fault were caught. The power-on row
+runs the supply ramp at the solver's own steps and hands its node voltages on to a 4 ps two-tone
+transient (`tiltproof/handoff.py`); it agrees within 0.01 dB with one 4 ps run from the ramp on.
 
 ## Curves
 
@@ -157,7 +158,7 @@ non-numeric values, or one that never leaves the small-signal region.
 The model bench (`python3 -m tiltproof.modelbench`, in `signoff/lna.toml`) makes this sweep on the
 transistors at each corner, fits it, and runs the fitted Verilog-A model and the transistors
 through the same two-tone transient at -30 dBm per tone. From the clean-clone CI run of
-commit 8270e7d, 2026-12-24 17:36 to 18:57 UTC (lna_core, ds_out and ds_bias extracted, cgm_ref schematic; every figure below comes
+commit 18e6ace, 2026-12-25 03:06 to 03:27 UTC (lna_core, ds_out and ds_bias extracted, cgm_ref schematic; every figure below comes
 from the model bench):
 
 | corner | K1 | K3 (V^-2) | K5 (V^-4) | one-tone IIP3 (dBm) | model two-tone IIP3 (dBm) | transistor two-tone IIP3 (dBm) | error (dB) | NF at 2.44 GHz, model / transistors (dB) |
@@ -169,8 +170,8 @@ from the model bench):
 The error stays within the specification's 2 dB at every corner. It is largest at ff_hot, where
 the transistors' lower and upper IM3 differ by 1.8 dB and a memoryless model gives both sides
 equal. The level range (-36 to -17 dBm) was chosen by refitting these three corners' sweeps, so
-the table is not an independent test of it (`doc/failures.md`). The bench takes about 6 minutes
-of wall time a corner, two ngspice runs at once for most of it.
+the table is not an independent test of it (`doc/failures.md`). The bench takes 230 to 262 CPU-s a
+corner in that run (`doc/cpu.md`), two ngspice runs at once for most of it.
 
 ![onetone](plots/onetone.png)
 
@@ -224,11 +225,9 @@ Magic) and LVS in their own configurations. Every LNA bench simulates their extr
 
 ## Not met or not built
 
-- Power-on row (function_poweron): the whole circuit from a 1 us supply ramp, then the two tones in
-  the same run, has no figure on the extracted core. At 4 ps steps from the ramp on it takes well
-  over CI's 45 minutes, and free time steps read the cancelled IM3 wrongly (`doc/failures.md`).
-  It stands in `signoff/pending`. Run once outside CI (the same deck at tt, 4 ps, 73
-  CPU-minutes, 2026-12-24) it read an IIP3 of +9.29 dBm and a gain of 12.71 dB.
+- The two-tone figures at ss_cold and in mismatch sample 23 carry up to 1.8 dB of numerical error
+  from the 4 ps step (3 ps reads ss_cold's IIP3 4.80 against 5.04 dBm). No row is near its limit
+  there. It stands in `signoff/pending` (`doc/failures.md`).
 - The copies M3c, M4c, M5c and M6c in ds_bias are not drawn beside their originals in ds_out,
   because the blocks are drawn apart. Gradients between the blocks are therefore not matched.
   Random mismatch is in the 30-sample row.
@@ -239,4 +238,3 @@ Magic) and LVS in their own configurations. Every LNA bench simulates their extr
   extracted core against a 10 dB target for the schematic.
 - The one-tone estimate needs the gain to move at least 0.05 dB over the sweep. At ff and -40 C it
   does not, and the fitter refuses the sweep.
-- CI takes about an hour on eight cores against a 30-minute aim (`doc/cpu.md`).

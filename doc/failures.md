@@ -239,3 +239,21 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   26.901, 19.710 and 36.458 mW, equal to the one-run figures in every printed digit, and the
   peak-to-peak 3.02e-5, 2.37e-5 and 1.29e-5 mV.
 
+
+## Two-tone read at 4 ps not converged at ss_cold and one mismatch sample
+- Seen: read from later windows of one long 4 ps run, the IIP3 at ss_cold wandered from 4.02 to
+  5.32 dBm, and mismatch sample 23 read 3.61 dBm at 10 ns against 4.47 dBm from 100 ns on. Runs
+  at 3 ps and 2 ps read steadily and agree within 0.012 dB (`study/twotone_cost.md`, runs of
+  2026-12-25).
+- Cause: at those two points the 4 ps step at reltol 1e-5 leaves a numerical error near the size
+  of the cancelled residue; the 4 ps runs reject 2 to 10 steps in 600 ns, the 3 and 2 ps runs
+  none. reltol 1e-6 at 4 ps reads steadily but up to 2.3 dB from 2 ps, so a steady read alone does
+  not show convergence. The mechanism was not separated further.
+- Fix: none adopted yet. The pair at 3 ps (with KLU) reads within 0.03 dB of 4 ps at tt, ff_hot and
+  samples 10, 20 and 7, and moves ss_cold (IIP3 5.04 to 4.80 dBm, improvement 14.37 to 13.90 dB),
+  sample 23 (improvement 9.62 to 11.12 dB) and sample 4 (0.20 dB). No row changes its verdict, and
+  the worst mismatch sample stays sample 10 (8.91 dB, 8.92 at 3 ps). It costs 216 CPU-s a pair
+  against 166 s at 4 ps; by the clean-clone run of 2026-12-25 (137 CPU-minutes in all) 33 pairs at
+  3 ps would take CI to about 165 of its 180 CPU-minutes (an estimate, not run). It is not adopted
+  in this change because it moves figures by more than the 0.2 dB the cheaper settings were held
+  to. `signoff/pending` lists it.

@@ -26,3 +26,9 @@ under it. The level sweep at 4 ps with the same tolerances:
 The uncancelled IM3 moves 3.4 dB per dB near -33 dBm. The cancelled residue moves 1.6 to 2.5 dB
 per dB, as a residue of third- and fifth-order terms does. The benches twotone and poweron carry
 these tolerances; a pair costs 52 s of CPU at tt.
+
+These runs were made at tt only. At ss_cold and in mismatch sample 23 the 4 ps step does not
+resolve the cancelled IM3: a 4 ps run read over later windows moves by up to 3.1 dB there, while
+3 ps and 2 ps runs agree within 0.012 dB (`study/twotone_cost.md`, 2026-12-25). The 4 ps
+figures at those two points carry up to 1.8 dB of numerical error (`doc/failures.md`).
+

@@ -32,4 +32,4 @@ node's final value):
 | ff_hot | v(vg_main) | 0.0003 | 1.815 | 1.815 | 106014 | 10618 |
 | ff_hot | v(vg_aux) | 0.0005 | 0.772 | 0.772 | 106014 | 10618 |
 
-Runs: read by `python3 study/bench_cost.py --reuse` on 2026-12-25 00:58 UTC from run folders that the same commands left, ended between 00:31 and 00:54 UTC, on commit 49b99ff. Each is one `signoff sim` with lna_core, ds_out and ds_bias extracted (capacitance only) and cgm_ref as schematic; `before` is signoff/lna.toml and the two decks of 49b99ff. CPU is the user and system time of the whole `signoff sim` (with its extraction) beside other runs on the machine, so it is above a lone run's.
+Runs: read by `python3 study/bench_cost.py --reuse` on 2026-12-25 03:33 UTC from run folders that the same commands left, ended between 00:31 and 00:54 UTC, on commit 18e6ace. Each is one `signoff sim` with lna_core, ds_out and ds_bias extracted (capacitance only) and cgm_ref as schematic; `before` is signoff/lna.toml and the two decks of 49b99ff. CPU is the user and system time of the whole `signoff sim` (with its extraction) beside other runs on the machine, so it is above a lone run's.
