@@ -7,6 +7,9 @@ it, every child process included). Per-run figures come from `tools/cpu_watch.py
 every process under the clone twice a second and kept each one's last reading, so each figure is
 short of the process's own total by at most half a second. Its table (`--table`) adds up to 136.5
 CPU-minutes. Up to eight runs went at once, so a run's CPU time is above what it takes alone.
+A second clean-clone run, of 6949967 (documents and this table's tool changed, no bench), took
+24.3 minutes and 157.6 CPU-minutes (03:33 to 03:58 UTC); the same work spreads by that much from
+run to run on this machine, so the budget's margin is about 20 CPU-minutes.
 
 | bench | runs in one sign-off | CPU a run (tt, ss_cold, ff_hot), s | CPU in all, min |
 |---|---|---|---|
