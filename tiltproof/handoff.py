@@ -19,7 +19,7 @@ import re
 import sys
 
 from tiltproof import twotone, waveform
-from tiltproof.runs import BenchError, printed, run, signoff_deck
+from tiltproof.runs import BenchError, print_figures, printed, run, signoff_deck
 
 CELLS = ["cgm_ref", "ds_bias", "lna_core", "ds_out"]
 RAMP_DECK = "benches/ramp.sp"
@@ -127,13 +127,9 @@ def main(argv=None):
         raise BenchError(f"{STATE_RAW}: lacks a bias of {', '.join(BIASES.values())}")
     out.update({k: printed(log, name, k) for k in args.figures})
     if args.twotone:
-        rec = waveform.read_wrdata(os.path.join(cwd, args.twotone))
-        lv = twotone.levels(rec.time, rec.vector("v(rf_out)"), 10e-9, 2.42e9, 2.44e9, path=args.twotone)
-        if not all(math.isfinite(v) for v in lv.values()):
-            raise BenchError(f"{args.twotone}: a level reads exactly zero: is the output flat?")
+        lv = twotone.file_levels(os.path.join(cwd, args.twotone), "v(rf_out)", 10e-9, 2.42e9, 2.44e9)
         out.update(twotone.single_figures(lv, -30.0))
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}")
+    print_figures(out)
     return 0
 
 

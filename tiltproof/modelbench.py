@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from tiltproof import onetone, twotone, waveform
-from tiltproof.runs import BenchError, finish, printed, run, start
+from tiltproof.runs import BenchError, finish, print_figures, printed, run, start
 
 F0 = 2.44e9                   # one-tone frequency, Hz
 # available power of the tone, up to where the gain has fallen about 0.1 dB: above it the higher
@@ -190,8 +190,7 @@ def main(argv=None):
                "model_k5_re": fit.k5.real, "model_k5_im": fit.k5.imag,
                "model_fit_rms": fit.rms, "model_rin_ohm": rin,
                "model_onetone_iip3_dbm": fig["iip3_dbm"]}
-        for k, v in out.items():
-            print(f"{k} = {v:.6g}")
+        print_figures(out)
         return 0
 
     # the model: compiled here, then two tones and .noise
@@ -229,8 +228,7 @@ def main(argv=None):
         "model_nf_db": model_nf, "model_tr_nf_db": tr_nf,
         "iip3_err_db": abs(mo["iip3_dbm"] - tr["iip3_dbm"]),
     }
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}")
+    print_figures(out)
     return 0
 
 

@@ -45,6 +45,12 @@ def printed(log, name, what):
     raise BenchError(f"{name}: no line '{what} = number' in {name}.log")
 
 
+def print_figures(out):
+    """The bench's figures, one 'name = number' a line, for signoff to read."""
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}")
+
+
 def signoff_deck(text, path, header, netlist, root, cells, params=None):
     """A bench deck as signoff would run it: the corner's header for the kit's .lib line, the
     netlist for the listed cells' includes, other includes from the project's root.

@@ -148,14 +148,19 @@ ORDER = ["gain_db", "iip3_dbm", "im3_gain_db", "pout_f1_dbm", "pout_f2_dbm", "im
          "floor_off_dbm"]
 
 
-def run_levels(path, args):
+def file_levels(path, node, t0, f1, f2, period=None, points=None, column=None):
+    """levels() of one wrdata file's vector; a level that reads exactly zero is an error."""
     rec = read_wrdata(path)
-    v = rec.vector(node=args.node, column=args.column)
-    lv = levels(rec.time, v, args.t0, args.f1, args.f2, args.period, args.points, path)
+    v = rec.vector(node=node, column=column)
+    lv = levels(rec.time, v, t0, f1, f2, period, points, path)
     for name, value in lv.items():
         if not math.isfinite(value):
             raise WaveformError(path, f"level {name} reads exactly zero: is the output flat?")
     return lv
+
+
+def run_levels(path, args):
+    return file_levels(path, args.node, args.t0, args.f1, args.f2, args.period, args.points, args.column)
 
 
 def main(argv=None):

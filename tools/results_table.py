@@ -38,9 +38,12 @@ def main(argv):
             names[row["about"]] = row["name"]
             specs[row["name"]] = row
     top = tomllib.loads(Path("signoff/lna.toml").read_text())
-    drawn = [c["name"] for c in top.get("cell", []) if c.get("layout")]
+    cells = [c for c in top.get("cell", []) if c.get("layout")]
+    drawn = [c["name"] for c in cells]
     plain = [c for c in top["library"]["cells"] if c not in drawn]
-    source = "extracted " + ", ".join(drawn) if drawn else "schematic"
+    rc = all(c.get("parasitics") == "rc" for c in cells)
+    source = (f"extracted ({'with wire resistance' if rc else 'capacitance only'}) " + ", ".join(drawn)
+              if drawn else "schematic")
     if drawn and plain:
         source += "; schematic " + ", ".join(plain)
     typical = {}

@@ -61,26 +61,26 @@ figures at ss_cold carry up to 1.8 dB of numerical error from the 4 ps step (`si
 
 | Row | Limit | tt | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
-| s21: S21 at 2.44 GHz | at least 9 | 12.73 | 11.436 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 7.779 | 5.0382 | dBm | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 18.5 | 14.37 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 8.905 to 24.08 | 8.9054 | dB | tt sample 10 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 3.215 | 3.564 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -17.16 | -12.423 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| power: supply power at typical | at most 30 | 26.9 | 26.901 | mW | tt | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.5844 | 1.5622 | dB | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 1.868 | 2.8564 | us | ss_cold tramp=1e-06 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.089 | 1.0662 |  | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 3.016e-05 | 3.0163e-05 | mV | tt | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 12.74 | 11.414 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | 9.304 | 9.3044 | dBm | tt | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 7.779 | 5.0382 | dBm | ss_cold | met on the schematic (stretch) | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 18.5 | 18.498 | dB | tt | met on the schematic (stretch) | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| replica_ratio: I(M5)/I(M6) within 3% of 1 by .op: M5 follows its copy and M6 sinks 2.5 times the copy's current, so this holds when the copy sits at M5's terminal voltages | at most 3 | 0.1181 | 1.829 | % | ff_hot | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 0 | 0.28349 | % | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.8591 | dB | ss_cold temp=85 | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | at least 9 | 12.74 | 11.425 | dB | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | at least -8 | 7.222 | 5.5438 | dBm | ss_cold | met on the schematic | extracted lna_core, ds_out, ds_bias; schematic cgm_ref |
+| s21: S21 at 2.44 GHz | at least 9 | 12.73 | 11.436 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 7.779 | 5.0382 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 18.5 | 14.37 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 8.905 to 24.08 | 8.9054 | dB | tt sample 10 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 3.215 | 3.564 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -17.16 | -12.423 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| power: supply power at typical | at most 30 | 26.9 | 26.901 | mW | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.5844 | 1.5622 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 1.868 | 2.8564 | us | ss_cold tramp=1e-06 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.089 | 1.0662 |  | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 3.016e-05 | 3.0163e-05 | mV | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 12.74 | 11.414 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | 9.304 | 9.3044 | dBm | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 7.779 | 5.0382 | dBm | ss_cold | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 18.5 | 18.498 | dB | tt | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| replica_ratio: I(M5)/I(M6) within 3% of 1 by .op: M5 follows its copy and M6 sinks 2.5 times the copy's current, so this holds when the copy sits at M5's terminal voltages | at most 3 | 0.1181 | 1.829 | % | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 0 | 0.28349 | % | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.8591 | dB | ss_cold temp=85 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | at least 9 | 12.74 | 11.425 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | at least -8 | 7.222 | 5.5438 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
 
 The power-on row runs in two transients: the supply ramp from 0 V with no operating point at the
 solver's own steps (`benches/ramp.sp`), then the two tones at 4 ps from the ramp's node voltages at
@@ -105,7 +105,7 @@ A comparison, not part of the IP (`make compare`, `study/compare.py`): the two-t
 circuit as built, and on the same circuit with both follower gates driven from fixed voltages
 equal to their tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0404 V) through the same
 filters, as published designs bias them. Run of 2026-12-24 17:36 UTC, lna_core, ds_out and ds_bias
-extracted, cgm_ref as schematic (`study/compare.md` has the cell hashes).
+extracted (capacitance only), cgm_ref as schematic (`study/compare.md` has the cell hashes).
 
 | condition | IM3 improvement, tracking (dB) | IM3 improvement, fixed gates (dB) | IIP3, tracking (dBm) | IIP3, fixed gates (dBm) |
 |---|---|---|---|---|
@@ -141,7 +141,8 @@ block has a configuration of kind analog of its own (`signoff/lna_core.toml`, `s
 `signoff/ds_bias.toml`): zero DRC errors in KLayout's deck and in Magic, an LVS match with its
 schematic, and one row on that block alone on its extracted netlist. `signoff/lna.toml` simulates
 every LNA bench with the three blocks extracted (capacitance only) and cgm_ref as schematic; the
-coils stay lumped.
+coils stay lumped. Wire resistance is not extracted yet, in the block configurations either; with it the
+first drawing missed S21, NF and the replica ratio, and `signoff/pending` lists it.
 
 | block | row of its own | drawn | matching |
 |---|---|---|---|

@@ -46,7 +46,9 @@ was not recorded), and the power-on row could not finish.
 - The two-tone pair runs under KLU with no separate operating points, which leaves every figure
   unchanged and costs 70 % of the old deck's CPU (`study/twotone_cost.md`). A coarser step, a looser
   reltol or an earlier read window moved a figure by more than 0.2 dB at one of the three corners
-  or the five weakest mismatch samples, so none was taken.
+  or the five weakest mismatch samples, so none was taken. The default abstol and vntol with
+  reltol kept at 1e-5 read the IIP3 at tt as 6.90 against 7.78 dBm (one pair under KLU without
+  operating points, run by hand from signoff's deck on 2026-12-25), so the tight values stay.
 - The model bench's transient decks run under KLU. At tt the figures were the same in every
   printed digit (iip3_err_db 0.58442 against 0.58443) and the bench took 318 CPU-s against 408
   (two `signoff sim` runs side by side, 2026-12-25 around 01:10 UTC). The noise decks keep the

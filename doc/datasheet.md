@@ -60,32 +60,32 @@ Every row of the specification and the project's own rows, from `signoff run sig
 `.ci/run` ran it on a clean clone (commit 18e6ace, 2026-12-25 03:06 to 03:27 UTC, an empty HOME), turned into this table by
 `python3 tools/results_table.py --datasheet`. Min and Max are over the corners (and samples) the
 row runs at; Typ is the value at tt. lna_core, ds_out and ds_bias are simulated from their extracted
-layouts and cgm_ref from its schematic (the Source column). signoff's status says "on the
+layouts (capacitance only) and cgm_ref from its schematic (the Source column). signoff's status says "on the
 schematic" because cgm_ref has no layout; rows from the model bench say "model". All rows hold at
 trim code 100 with aux_en high unless said.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| s21: S21 at 2.44 GHz | tt, ss_cold, ff_hot | 11.436 | 12.73 | 12.733 | at least 9 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| iip3: IIP3 from a two-tone transient at -30 dBm per tone | tt, ss_cold, ff_hot | 5.0382 | 7.779 | 7.779 | at least -8 | dBm | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | tt, ss_cold, ff_hot | 14.37 | 18.5 | 18.498 | at least 6 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | 30 mismatch samples at tt | 8.9054 | 8.905 to 24.08 | 24.078 | at least 6 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | 3.2154 | 3.215 | 3.564 | at most 5 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| s11: S11, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | -24.341 | -17.16 | -12.423 | at most -6 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| power: supply power at typical | tt | 26.901 | 26.9 | 26.901 | at most 30 | mW | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.47288 | 0.5844 | 1.5622 | at most 2 | dB | model fitted to extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | tt, ss_cold, ff_hot; tramp 1e-06 s, 0.001 s | 0 | 0 to 1.868 | 2.8564 | at most 10 | us | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | tt, ss_cold, ff_hot | 1.0662 | 1.089 | 1.1102 | at least 1 |  | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.2924e-05 | 3.016e-05 | 3.0163e-05 | at most 1 | mV | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | tt, ss_cold, ff_hot | 11.414 | 12.74 | 12.739 | at least 9 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | tt | 9.3044 | 9.304 | 9.3044 | at least -8 | dBm | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| iip3_stretch: stretch: IIP3 at least -3 dBm | tt, ss_cold, ff_hot | 5.0382 | 7.779 | 7.779 | at least -3 | dBm | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
-| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | tt | 18.498 | 18.5 | 18.498 | at least 10 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
-| replica_ratio: I(M5)/I(M6) within 3% of 1 by .op: M5 follows its copy and M6 sinks 2.5 times the copy's current, so this holds when the copy sits at M5's terminal voltages | tt, ss_cold, ff_hot | 0.11807 | 0.1181 | 1.829 | at most 3 | % | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | tt, ss_cold, ff_hot | 0 | 0 | 0.28349 | at most 20 | % | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | ss_cold; temp 85 C | 4.8591 |  | 4.8591 | at most 5 | dB | extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | tt, ss_cold, ff_hot | 11.425 | 12.74 | 12.738 | at least 9 | dB | model fitted to extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | tt, ss_cold, ff_hot | 5.5438 | 7.222 | 7.2217 | at least -8 | dBm | model fitted to extracted lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| s21: S21 at 2.44 GHz | tt, ss_cold, ff_hot | 11.436 | 12.73 | 12.733 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | tt, ss_cold, ff_hot | 5.0382 | 7.779 | 7.779 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | tt, ss_cold, ff_hot | 14.37 | 18.5 | 18.498 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | 30 mismatch samples at tt | 8.9054 | 8.905 to 24.08 | 24.078 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | 3.2154 | 3.215 | 3.564 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| s11: S11, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | -24.341 | -17.16 | -12.423 | at most -6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| power: supply power at typical | tt | 26.901 | 26.9 | 26.901 | at most 30 | mW | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.47288 | 0.5844 | 1.5622 | at most 2 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | tt, ss_cold, ff_hot; tramp 1e-06 s, 0.001 s | 0 | 0 to 1.868 | 2.8564 | at most 10 | us | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | tt, ss_cold, ff_hot | 1.0662 | 1.089 | 1.1102 | at least 1 |  | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.2924e-05 | 3.016e-05 | 3.0163e-05 | at most 1 | mV | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | tt, ss_cold, ff_hot | 11.414 | 12.74 | 12.739 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | tt | 9.3044 | 9.304 | 9.3044 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | tt, ss_cold, ff_hot | 5.0382 | 7.779 | 7.779 | at least -3 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | tt | 18.498 | 18.5 | 18.498 | at least 10 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
+| replica_ratio: I(M5)/I(M6) within 3% of 1 by .op: M5 follows its copy and M6 sinks 2.5 times the copy's current, so this holds when the copy sits at M5's terminal voltages | tt, ss_cold, ff_hot | 0.11807 | 0.1181 | 1.829 | at most 3 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | tt, ss_cold, ff_hot | 0 | 0 | 0.28349 | at most 20 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | ss_cold; temp 85 C | 4.8591 |  | 4.8591 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | tt, ss_cold, ff_hot | 11.425 | 12.74 | 12.738 | at least 9 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | tt, ss_cold, ff_hot | 5.5438 | 7.222 | 7.2217 | at least -8 | dBm | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 
 The verdict of that run was SIGNOFF PASS. The three block configurations passed DRC, LVS and
 their own rows, and both planted circuit faults and the layout fault were caught. The power-on row
@@ -105,7 +105,7 @@ from the runs that `doc/plots/README.md` names.
 The comparison (`make compare`, not part of the IP) runs the two-tone pair on the circuit as
 built and on the same circuit with both follower gates driven from fixed voltages equal to their
 tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0404 V), as published designs bias them (run
-of 2026-12-24 17:36 UTC, extracted core, `study/compare.md`).
+of 2026-12-24 17:36 UTC, extracted core with capacitance only, `study/compare.md`).
 
 | condition | IM3 improvement, tracking (dB) | IM3 improvement, fixed gates (dB) | IIP3, tracking (dBm) | IIP3, fixed gates (dBm) |
 |---|---|---|---|---|
@@ -158,7 +158,7 @@ non-numeric values, or one that never leaves the small-signal region.
 The model bench (`python3 -m tiltproof.modelbench`, in `signoff/lna.toml`) makes this sweep on the
 transistors at each corner, fits it, and runs the fitted Verilog-A model and the transistors
 through the same two-tone transient at -30 dBm per tone. From the clean-clone CI run of
-commit 18e6ace, 2026-12-25 03:06 to 03:27 UTC (lna_core, ds_out and ds_bias extracted, cgm_ref schematic; every figure below comes
+commit 18e6ace, 2026-12-25 03:06 to 03:27 UTC (lna_core, ds_out and ds_bias extracted with capacitance only, cgm_ref schematic; every figure below comes
 from the model bench):
 
 | corner | K1 | K3 (V^-2) | K5 (V^-4) | one-tone IIP3 (dBm) | model two-tone IIP3 (dBm) | transistor two-tone IIP3 (dBm) | error (dB) | NF at 2.44 GHz, model / transistors (dB) |
