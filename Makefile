@@ -55,6 +55,11 @@ model:
 records:
 	$(PYTHON) study/records.py
 
+# short benches and the two-tone pair with wire resistance beside capacitance only (outside CI)
+.PHONY: wire
+wire:
+	$(PYTHON) study/wire.py
+
 # two-tone pair: cost of step, tolerances, solver and run length (outside CI, hours of CPU)
 .PHONY: twotone-cost
 twotone-cost:

@@ -30,7 +30,7 @@ Xdut rf_in rf_out aux_en trim2 trim1 trim0 vdd 0 lna_top
 set num_threads=1
 op
 let idd_ma = -i(vdd)*1000
-print idd_ma v(xdut.ib1) v(xdut.vb1) v(xdut.vcas) v(xdut.vg_main) v(xdut.vg_aux) v(xdut.vsink) v(xdut.vsink_aux)
+print idd_ma v(xdut.ib1) v(xdut.vb1) v(xdut.vcas) v(xdut.vg_main) v(xdut.vg_aux) v(xdut.vsink) v(xdut.iaux)
 
 * forward: port 1 driven
 ac lin 500 0.1e9 20e9

@@ -1,4 +1,4 @@
-.subckt ds_bias vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vsink vsink_aux
+.subckt ds_bias vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k
 
 * PIN INVERTERS
 XIen_n en_b aux_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -28,16 +28,12 @@ XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   ; 1.8 pF, AC ground for M2
 XMp2 vkg pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; 20 uA
 XMkg vkg vkg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6   ; long diode, about 1.15 V
 
-* SINK GATE (vsink): from the Ispec cell, so the main follower keeps its overdrive over corners
-XMp3_1 p3x pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99   ; four sources for Md4's four fingers; W/L 47, not 56: the 64 um2 units of pgs sit in another model bin
+* SINK CURRENT (vsink): from the Ispec cell into Md4 in ds_out, so the main follower keeps its
+* overdrive over corners
+XMp3_1 p3x pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99   ; 0.33 mA in all, four sources for Md4's four fingers; W/L 47, not 56: the 64 um2 units of pgs sit in another model bin
 XMp3_2 p3x pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99
 XMp3_3 p3x pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99
 XMp3_4 p3x pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=94.4 l=2 nf=14 ad=13.7 as=13.7 pd=99 ps=99
-XMd4_1 vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; four M4 fingers, M4 at 20:1: one finger alone set I3 within 6 %
-XMd4_2 vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMd4_3 vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMd4_4 vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XCsink vsink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ISPEC CELL: weak-inversion pair with a conducting MOS as its resistor, I ~ mu Cox Ut^2 (W/L)
 XPa pax pgs vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; units of 64 um2, as every mirror unit of pgs and pgt: the cell's mismatch moves both followers' currents
@@ -89,7 +85,7 @@ XPgf6 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 
 XPgf7 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XPgf8 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XMga ga ga vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32   ; IC about 0.2
-XMgx pgt ga xg vss sky130_fd_pr__nfet_01v8 w=184 l=2 nf=23 ad=27.84 as=27.84 pd=198.96 ps=198.96   ; sets the nominal auxiliary current: 1.7 uA a trim unit at tt, 27 C
+XMgx pgt ga xg vss sky130_fd_pr__nfet_01v8 w=136 l=2 nf=17 ad=20.88 as=20.88 pd=149.22 ps=149.22   ; sets the nominal auxiliary current: 1.3 uA a trim unit at tt, 27 C
 XRg xg vss vss sky130_fd_pr__res_high_po w=1 l=13   ; 4.7 kohm
 XPt1 ptx pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; diode of the trim units
 
@@ -98,29 +94,24 @@ XPu0a c0 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=
 XPu0b c0 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XPu0c c0 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XPu0d c0 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XSu0 iaux vss u0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XSu0 itrim vss u0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XPu1 c1 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; trim0, 1 unit
-XSu1 iaux t0_b u1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XSu1 itrim t0_b u1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XPu2a c2 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; trim1, 2 units
 XPu2b c2 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XSu2 iaux t1_b u2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XSu2 itrim t1_b u2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XPu3a c3 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; trim2, 4 units
 XPu3b c3 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XPu3c c3 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XPu3d c3 pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XSu3 iaux t2_b u3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XSu3 itrim t2_b u3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * units switched off are dumped to vss rather than left open: an open unit's drain rose to vdd,
 * and switching it back pulled 5 mV out of pgt, which overshot the auxiliary loop by 22 %
 XSd1 vss trim0 u1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSd2 vss trim1 u2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSd3 vss trim2 u3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSe3 iaux_g en_b iaux vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   ; trim legs need the enable too
-XMd6a iaux_g iaux_g vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6   ; two units; 8 um2 a unit: this mirror sets M5c's current
-XMd6b iaux_g iaux_g vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRsa iaux_g vsink_aux vss sky130_fd_pr__res_high_po w=0.35 l=54   ; 50 kohm
-XCsa vsink_aux vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; 1 pF
-XPk6 vsink_aux en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   ; parks M6 off
-XPk6b iaux_g en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSe3 iaux en_b itrim vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   ; trim legs need the enable too
+XPk6b iaux en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   ; parks Md6 in ds_out, so M6 and M6c
 
 * CASCODES OF THE ISPEC MIRRORS: every unit at one Vsd whatever the supply, so the sink and the
 * trim currents stay within 1 % from 1.62 to 1.98 V
@@ -141,54 +132,6 @@ XKu1 u1 vpk c1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 XKu2 u2 vpk c2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKu3 u3 vpk c3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* OUTPUT-STAGE REPLICA (1:2.5, beside M3, M4, M5 and M6)
-XM3c_1 vdd vgm_i so_r so_r sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; M3 copy, drain at vdd as M3's
-XM3c_2 vdd vgm_i so_r so_r sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM3c_3 vdd vgm_i so_r so_r sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM3c_4 vdd vgm_i so_r so_r sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_1 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; M4 copy
-XM4c_2 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_3 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_4 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_5 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_6 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_7 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_8 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_9 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_10 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_11 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_12 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_13 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_14 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_15 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_16 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_17 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_18 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_19 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_20 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_21 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_22 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_23 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_24 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_25 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_26 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_27 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_28 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_29 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_30 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_31 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4c_32 so_r vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5c_1 vdd vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; M5 copy at M5's drain, gate and source voltages
-XM5c_2 vdd vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5c_3 vdd vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5c_4 vdd vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5c_5 vdd vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5c_6 vdd vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5c_7 vdd vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5c_8 vdd vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM6ca s5c vsink_aux vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6   ; two units as Md6: M5c carries the trim current
-XM6cb s5c vsink_aux vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-
 * MAIN REPLICA LOOP: Mgm holds so_r at its own Vgs; near the lowest supply the loop may run
 * out of headroom, and so_r then sits lower, which the auxiliary loop follows
 XMp4 vgm_i pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 10 uA
@@ -196,10 +139,12 @@ XKgm vgm_i vkg dgm vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 
 XMgm dgm so_r vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=13.92 pd=103.08 ps=103.08   ; deep weak inversion: so_r 0.38 V at ff_hot keeps M4 out of triode (0.30 V there cost 19 dB of IM3 improvement); at ss_cold, 1.62 V, vgm_i then sits 0.05 V under vdd and Mp4 leaves saturation
 XCgm vgm_i vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; 1 pF dominant pole
 
-* AUXILIARY REPLICA LOOP: an OTA holds s5c at so_r, so M5c sees M5's three terminal voltages
+* AUXILIARY REPLICA LOOP: an OTA holds M5c's source s5c at so as sensed at M5's source strips
+* (so_k), so M5c sees M5's three terminal voltages
 * pfet followers lift both inputs by one Vsg, so the nfet pair has headroom at 0.3 V inputs
 XPb1 fr pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.6 as=4.6 pd=19.5 ps=19.5   ; 5 uA; 128 um2: its offset reaches the OTA input as gm(Pb)/gm(Pf), near 0.85
-XPf1 vss so_r fr vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=9.3 as=9.3 pd=37 ps=37   ; matched pair of followers, 256 um2 each for offset
+XPf1 vss so_k fr vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=9.3 as=9.3 pd=37 ps=37   ; matched pair of followers, 256 um2 each for offset
+XCks so_k vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 0.2 pF: with the 11 kohm tap in ds_out, RF stays off the loop's input
 XPb2 f5 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.6 as=4.6 pd=19.5 ps=19.5
 XPf2 vss s5c f5 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=9.3 as=9.3 pd=37 ps=37
 XNa ca fr ta vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; input pair

@@ -6,7 +6,7 @@ xcin2 g1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; units at the generator's 30 
 xcin3 g1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin4 g1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrb1 vb1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=40  ; 41 kohm: >> gate-node impedance, < 0.03 dB of NF; 0.3 us with Cin
-xcex g1 src sky130_fd_pr__cap_mim_m3_1 w=14 l=14  ; Cex 0.40 pF: Ctot = Cgs 0.12 + Cex = 0.52 pF sets Re(Zin) = gm1 Ls/Ctot
+xcex g1 src sky130_fd_pr__cap_mim_m3_1 w=12 l=12  ; Cex 0.30 pF: with Cgs 0.12 and about 0.05 pF of drawn gate wiring, Ctot sets Re(Zin) = gm1 Ls/Ctot; 14 x 14 put the match under the band and cost 0.9 dB of S21 at tt
 
 * CASCODE
 * M1 gate: the kit's cards have no gate resistance (rgatemod = 0), so Rg1 stands for it in every run.

@@ -4,6 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who were given
 only the requirements and the plan. They worked cases through by hand and reported faults that
 they could show. A second reading of the plan and the specification added three cases (C1 to C3).
+Later reviews, of the landed circuit (A, H), of the drawn core (W, P, T) and of the second
+revision of the architecture (V, and X from one more reviewer given the specification and the
+revision as built), are in the same table.
 The table keeps each failing case, what was done about it, and the test or run that now covers it.
 Figures quoted here come from the sign-off run whose table is in README.md, unless a study is named.
 
@@ -169,3 +172,103 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - row function_poweron in the clean-clone CI run of 18e6ace (met, +9.30 dBm); ``doc/cpu.md``;
        tests/test_handoff.py
 
+   * - W1
+     - M1's source (4.6 mA and the RF current) reached the src pin on one 0.435 um met2 track,
+       7.9 to 14.3 ohm in series with Ls. With lna_core extracted with wire resistance S21 at tt
+       read 8.79 dB and NF 5.04 dB, against 12.73 and 3.22 dB with capacitance only.
+     - serious
+     - lna_core redrawn with src and tank on met3 and met4 straps across the row (src pin at
+       mid-row), every cut a contact of its own, and Rg1 with wide heads (``doc/paths.md``): src
+       1.21 ohm from M1's sources to the pin, of which about 0.9 ohm is the diffusion licons; the
+       0.5 ohm asked for is not met and ``signoff/pending`` lists it. lna_core's own configuration
+       extracts it with wire resistance; its row core_nf reads 3.70, 3.53 and 3.90 dB at tt,
+       ss_cold and ff_hot (limit 5). The planted fault m1_source_strap (the strap cut back to one
+       minimum-width met2 track) reads 5.49 to 5.90 dB and fails it.
+     - row core_nf of ``signoff/lna_core.toml``; fault m1_source_strap; ``make wire``
+   * - W2
+     - The output stage's copies sat in ds_bias, away from their originals, on shared 0.4 um
+       tracks: with all three blocks extracted with wire resistance the replica ratio erred by 27,
+       37 and 17 % at tt, ss_cold and ff_hot.
+     - serious
+     - M3c, M4c, M5c and M6c moved into ds_out beside M3, M4, M5 and M6, with the mirror diodes
+       Md4 and Md6 on the same source straps; only the sink's 0.37 mA and the trim current cross
+       from ds_bias. The auxiliary loop senses so at M5's source strips through an 11 kohm tap.
+       ds_out's own row copies_ratio (wire resistance) reads 0.13, 1.71 and 1.49 %, the schematic
+       0.10, 1.91 and 1.45 %; vss drop 0.47 mV from the pin to the farthest M4 strip (budget 1 mV)
+       and every M4 and M4c strip within 0.07 mV of Md4 (budget 0.5 mV).
+     - row copies_ratio of ``signoff/ds_out.toml``; row replica_ratio; ``make wire``
+   * - V1
+     - Degenerating M4 and its mirror to shrug off ground drops takes the degeneration off M4's
+       Vds, which the main loop has no headroom to give back at ss, 1.62 V, -40 C.
+     - serious
+     - No degeneration. Md4 and Md6 sit in ds_out on the source straps of M4, M4c and of M6, M6c,
+       and ds_out's vss has a drop budget (W2).
+     - rows replica_ratio, copies_ratio and startup (1 ms ramp)
+   * - V2
+     - Holding the input stage's IM3 20 dB under the followers' at ff by current alone needs 40 to
+       49 mW, and a law aimed at the total is not monotonic in temperature at ff.
+     - serious
+     - Not taken up with the drawing: the mechanism comes first, from a phasor split at nine
+       points, in the work on the cancellation over process. ``signoff/pending`` lists it.
+     - listed in ``signoff/pending``
+   * - V3
+     - With M6c moved beside M6 on one strap, an ammeter on M6's return reads I6 + I6c and the row
+       reports 28.6 %; with separate returns a few mV between them fails the row.
+     - serious
+     - The row now measures the copy against its original directly: 2.5 I(M5c)/I(M5) from
+       ammeters on M5's drains (vdd_aux) and M5c's drains (vdd_rep), both pins of ds_out. M6, M6c
+       and Md6 share one vss strap. The bench also reads the sink's and the trim's currents into
+       ds_out.
+     - row replica_ratio; row copies_ratio
+   * - V4
+     - With wire resistance on the blocks the two-tone row alone could take about 110 minutes on
+       eight cores.
+     - serious
+     - The LNA's benches keep capacitance-only extraction: with lna_core and ds_out extracted with
+       wire resistance one pair costs 3.2 times as much (``doc/cpu.md``). Each block's own
+       configuration carries its wire resistance, and ``make wire`` records the rest.
+     - ``doc/cpu.md``; CI's wall and CPU time
+   * - V5
+     - A Kelvin tap on so drives the OTA's follower gate and a line into ds_bias: 0.15 to 0.7 dB
+       of S21 and about 1 mV of rectified offset during the tones.
+     - minor
+     - Rks, a res_high_po bar of 11 kohm at M5's source strips, with Cks (0.2 pF) at the OTA's
+       input in ds_bias. By hand the tap loads so by under 0.01 dB.
+     - sparam and twotone benches
+   * - X1
+     - At ff_hot the auxiliary loop's OTA sits 0.82 to 0.88 mV off (s5c above so_k) on the
+       schematic, so the replica ratio errs by 1.84 % at code 100 and 1.98 % at code 000; 0.5 mV
+       more of sense error would fail the 3 % row at code 000.
+     - serious
+     - Cause found (the load's cascode on the diode side runs at a small Vsd when vga_i sits low)
+       and no fixed resizing holds at both ss_cold and ff_hot (``doc/failures.md``). The tap and
+       s5c are drawn within 0.04 mV of each other and of M5's sources, and the record runs the
+       replica at codes 000 and 111 with wire resistance. ``signoff/pending`` lists the 1 % target.
+     - ``make wire`` (replica at codes 000, 100, 111); listed in ``signoff/pending``
+   * - X2
+     - s5c carries M5c's current to M6c, so a sense of it taken where M6c's current flows adds
+       that path's drop to the loop's offset: 20 ohm there read 3.10 % at ff_hot, code 111.
+     - serious
+     - s5c is drawn as a short strap from M5c's source strips to M6c's drains with the pin on it.
+       On ds_out's extraction with wire resistance, at the copies bench's operating point at tt,
+       s5c's mesh spans -0.27 to +0.16 mV about the pin (``tools/drops.py``), worth at most 0.5 %
+       of M5c's current, and copies_ratio reads 0.14 % against 0.10 % on the schematic. Not
+       drawn as a separate sense line.
+     - row copies_ratio; ``make wire`` at codes 000 and 111
+   * - X3
+     - vdd_aux and vdd_rep join only in lna_top, so no extraction shows a difference between the
+       two drain rails; about 15 mV between them fails the row.
+     - minor
+     - Both rails carry only M5's and M5c's currents (37 and 15 uA at tt) on straps of their own
+       to their pins: on the extraction the drains sit within 0.13 and 0.09 mV of their pins at tt
+       (``tools/drops.py`` on the copies bench). In lna_top they join vdd; they are not drawn as one
+       net, so that the row reads both currents.
+     - row copies_ratio; the rails' drops read from its run
+   * - X4
+     - The loops bench stepped the auxiliary loop through the trim, which reaches s5c only
+       through Rsa and Csa (about 75 ns), slower than the loop: 10 pF put on s5c overshot 49 %
+       while the row read 0.005 %.
+     - minor
+     - The bench now steps 1 uA out of s5c (7 % of M5c's current) with a 1 ns edge and reads vga_i;
+       the schematic reads 1.9 % overshoot at tt.
+     - row loop_stability

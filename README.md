@@ -21,19 +21,20 @@ temperature.
                   +- Cin -+- M1 --- M2 ------ tank --+-- Cc3 -- M3 main, 10 fingers ----+
                   |       |  |      (vcas)    C1     |                                   so -- Cout -- rf_out
                   |  Rb1  Cex Ls 0.85 nH             +-- Cc5 -- M5 aux, weak inversion --+    (50 ohm)
-                  |   |                                        M4 sink, M6 aux sink on so
- cgm_ref --ib1,ib2--> ds_bias --vb1, vcas--> lna_core
- (cascoded beta       ds_bias --vg_main, vg_aux, vsink, vsink_aux--> ds_out
-  multiplier)         ds_bias <-- aux_en, trim2..0 (static CMOS pins)
+                  |   |                                        M4 sink, M6 aux sink on so,
+ cgm_ref --ib1,ib2--> ds_bias --vb1, vcas--> lna_core              copies M3c M4c M5c M6c beside them
+ (cascoded beta       ds_bias --vg_main, vg_aux, vgm_i, vga_i, and the currents vsink, iaux--> ds_out
+  multiplier)         ds_bias <--so_r, s5c, so_k (sensed at M5's sources)-- ds_out
+                      ds_bias <-- aux_en, trim2..0 (static CMOS pins)
 ```
 
 | cell | ports | contents |
 |---|---|---|
 | `cgm_ref` | vdd vss ib1 ib2 | cascoded beta multiplier (K = 4, res_high_po) with start-up; two 20 uA outputs |
-| `ds_bias` | vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vsink vsink_aux | M1 replica, cascode gate, Ispec cell with cascoded mirrors on a buffered rail (pgs_b) and start-up clamps, the auxiliary current's temperature law, output-stage replica with its two loops, 3-bit trim, enable (drawn) |
+| `ds_bias` | vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k | M1 replica, cascode gate, Ispec cell with cascoded mirrors on a buffered rail (pgs_b) and start-up clamps, the auxiliary current's temperature law, the sink's 0.33 mA (vsink) and the trim current (iaux) sent to ds_out, the two replica loops (Mgm holds so_r; the OTA holds s5c at so_k) and the gate filters, 3-bit trim, enable (drawn) |
 | `lna_core` | vdd vss in src tank vb1 vcas | Cin, Rb1, Cex, Rg1 (M1's gate resistance), M1, M2, C1, Rt (drawn) |
-| `ds_out` | vdd vss tank out vg_main vg_aux vsink vsink_aux vdd_aux vss_aux | Cc3, Cc5, Rg3, Rg5, M3 in an isolated p-well, M4, M5 (drains on vdd_aux), M6 (sources on vss_aux), Cout (drawn) |
-| `lna_top` | rf_in rf_out aux_en trim2 trim1 trim0 vdd vss | the four cells and the coils; ties vdd_aux and vss_aux to vdd and vss |
+| `ds_out` | vdd vss tank out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k vdd_aux vdd_rep | Cc3, Cc5, Rg3, Rg5, M3 and its copy M3c in two isolated p-wells, M4 with M4c and the diode Md4 on one source strap, M5 (drains on vdd_aux) beside its copy M5c (drains on vdd_rep), M6 with M6c and the diode Md6 on one strap, the tap Rks from so at M5's sources to so_k, Cout (drawn) |
+| `lna_top` | rf_in rf_out aux_en trim2 trim1 trim0 vdd vss | the four cells and the coils; ties vdd_aux and vdd_rep to vdd |
 | `lna_coils` | rf_in in src tank vdd vss | the three off-core coils: Lg 6.8 nH, Ls 0.85 nH, Lt 1.7 nH, the one definition every bench uses |
 | `ind_q10` | a b | lumped coil, series R for Q = 10 at 2.44 GHz |
 
@@ -41,7 +42,7 @@ temperature.
 |---|---|
 | aux_en | high: auxiliary follower on; low: its current and gate are parked and M3 keeps its current |
 | trim2..0 | auxiliary current of (4 + code) units of the temperature-law current; nominal code 100 |
-| vdd_aux, vss_aux (ds_out) | M5's drains and M6's sources, tied to vdd and vss in lna_top, so that a test reads the auxiliary current and its sink apart |
+| vdd_aux, vdd_rep (ds_out) | M5's drains and its copy M5c's, tied to vdd in lna_top, so that a test reads the follower's current against its copy's |
 
 The design has no logic: aux_en and trim2..0 are static pins decoded by CMOS inverters inside
 ds_bias, so there is no RTL, no OpenROAD flow, no Icarus reset test and no logic fault.
@@ -136,22 +137,24 @@ and a flat current (the first circuit's 32 uA) lost the cancellation at 85 C. Th
 ## Layout
 
 `layout/draw.py` draws lna_core, ds_out and ds_bias from the kit's layers with klayout.db into
-`build/gds/`, with the straight wiring of each block and its ports labelled on metal. Each drawn
-block has a configuration of kind analog of its own (`signoff/lna_core.toml`, `signoff/ds_out.toml`,
-`signoff/ds_bias.toml`): zero DRC errors in KLayout's deck and in Magic, an LVS match with its
-schematic, and one row on that block alone on its extracted netlist. `signoff/lna.toml` simulates
-every LNA bench with the three blocks extracted (capacitance only) and cgm_ref as schematic; the
-coils stay lumped. Wire resistance is not extracted yet, in the block configurations either; with it the
-first drawing missed S21, NF and the replica ratio, and `signoff/pending` lists it.
+`build/gds/`: `layout/devices.py` holds the device and wiring primitives and each block has a file
+of its own (`layout/lna_core.py`, `layout/ds_out.py`, `layout/ds_bias.py`). Every path that carries
+RF or milliamps is a few wide, straight straps of stacked metal with via arrays, sized to estimated
+current-density limits; `doc/paths.md` gives each path's current, width and extracted resistance.
+Each drawn block has a configuration of kind analog of its own (`signoff/lna_core.toml`,
+`signoff/ds_out.toml`, `signoff/ds_bias.toml`): zero DRC errors in KLayout's deck and in Magic, an
+LVS match with its schematic, and one row on its netlist extracted with wire resistance, the
+figure on its short bench that its wires move most. `signoff/lna.toml` simulates every LNA bench
+with the three blocks extracted with capacitance only and cgm_ref as schematic, because wire
+resistance on lna_core and ds_out made one two-tone pair cost 3.2 times as much (`doc/cpu.md`);
+`make wire` records the LNA's benches with wire resistance beside the sign-off's figures
+(`doc/wire.md`). The coils stay lumped.
 
-| block | row of its own | drawn | matching |
+| block | row of its own (wire resistance extracted) | drawn | matching |
 |---|---|---|---|
-| lna_core | S11 with its coils at most -6 dB | M1 and M2 as 50 shared 3 um fingers, M1's gate contacted at both ends, MIM top plates on g1 and tank | M1 and M2 share their drain-source strips |
-| ds_out | follower gain into 50 ohm at least -10 dB | M3 in an isolated p-well over deep n-well, M4, M5 and M6 rows in a guard ring, Cout as four MIM units | each follower and sink in one row of unit fingers |
-| ds_bias | auxiliary loop offset at most 1.5 mV | 165 devices in two stacks of rows either side of a met3 channel | Ispec, law and trim units in one array with end dummies; OTA pair and followers in common centroid; M4c with Md4 in its middle, M5c, M6c and Md6 in arrays with dummies; M3c in its own isolated p-well |
-
-The copies in ds_bias are not drawn beside their originals in ds_out, because the blocks are drawn
-apart; `signoff/pending` lists it.
+| lna_core | noise figure of the core with its coils into the followers' input, at most 5 dB | M1 and M2 as 50 shared 3 um fingers, M1's gate contacted at both ends, src and tank on met3 and met4 straps across the row with the src pin at mid-row | M1 and M2 share their drain-source strips |
+| ds_out | the auxiliary follower's current against 2.5 times its copy's, within 3 % | M3 and M3c in two isolated p-wells side by side, M4 with M4c and Md4, M5 with M5c, M6 with M6c and Md6, Cout as four MIM units; vdd, so and vss on met3 and met4 straps | each original and its copy interleaved in one row of unit fingers on one source strap; the tap so_k on M5's source strips |
+| ds_bias | auxiliary loop offset at most 1.5 mV, driving the output stage | 124 devices in two stacks of rows either side of a met3 channel, wide source tracks where a rail feeds a mirror | Ispec, law and trim units in one array with end dummies; OTA pair and followers in common centroid |
 
 ![lna_core](layout/lna_core.png)
 ![ds_out](layout/ds_out.png)
@@ -167,7 +170,8 @@ circuit at typical, every bench, with its figures printed:
 
 Records outside CI, each writing its table into the project: `make compare` (tracking against
 fixed gates), `make crossings` (every bench at six process, supply and temperature crossings,
-`doc/crossings.md`), `make records` (output and IM3 against input power, and IM3 improvement
+`doc/crossings.md`), `make wire` (the short benches and a two-tone pair at three corners with the
+drawn blocks extracted with wire resistance, beside capacitance only, `doc/wire.md`), `make records` (output and IM3 against input power, and IM3 improvement
 against temperature, on the model fitted at each corner, `study/records.md`; it exits non-zero
 while the fit at ff, 1.98 V, -40 C is refused, as its note records), `make plots` (the
 datasheet's curves), `make twotone-cost` and `make bench-cost` (what the two-tone pair, the idle
@@ -188,17 +192,17 @@ the list also holds the parts of the specification that are not built yet.
 
 | path | what |
 |---|---|
-| `cells/` | hand-written SPICE, one block a file |
+| `cells/` | SPICE written by hand, one block a file; the rows of identical unit fingers in ds_out were expanded by a one-off script and are edited as text |
 | `benches/` | ngspice decks of the sign-off benches |
 | `tiltproof/` | the two-tone and settling reads that the benches' post scripts run, the one-tone fitter, the model bench, and the hand-over of a ramp's state to a fixed-step run (`handoff.py`) |
 | `model/` | `lna.va`, the Verilog-A model, and `check.sp`, its own check deck |
 | `tests/` | pytest tests of those reads; `tests/cases/` holds the inputs the project wrote |
-| `layout/` | `draw.py`, the klayout.db script that draws lna_core, ds_out and ds_bias, and a picture of each |
-| `study/` | studies and comparisons outside the sign-off: auxiliary type, auxiliary current against temperature, tracking against fixed gates, crossings, mismatch, and the records made on the model (`make records`) |
+| `layout/` | the klayout.db script: `devices.py` (device and wiring primitives), one file a block (`lna_core.py`, `ds_out.py`, `ds_bias.py`), `draw.py`, which draws them, and a picture of each |
+| `study/` | studies and comparisons outside the sign-off: auxiliary type, auxiliary current against temperature, tracking against fixed gates, crossings, mismatch, the record with wire resistance (`make wire`), and the records made on the model (`make records`) |
 | `signoff/` | configurations (the whole LNA and each drawn block), the locked limits, the pending list |
 | `tests/faults/` | the planted faults, patches applied to a copy by `signoff run` |
-| `doc/` | datasheet and its plots (`plots.py`), design review, design failures, crossings, mismatch budget, CPU per bench |
-| `tools/` | the generator of the results table above and of the datasheet's, and `cpu_watch.py`, which records the CPU of each run of a sign-off for `doc/cpu.md` |
+| `doc/` | datasheet and its plots (`plots.py`), design review, design failures, crossings, mismatch budget, CPU per bench, current paths (`paths.md`), wire resistance against the sign-off (`wire.md`) |
+| `tools/` | the generator of the results table above and of the datasheet's, `cpu_watch.py`, which records the CPU of each run of a sign-off for `doc/cpu.md`, and two reads of an extraction with wire resistance: `resistance.py` (a net's resistance from its port to each terminal) and `drops.py` (DC drops along the nets at a bench's operating point) |
 
 ## Auxiliary type
 

@@ -54,6 +54,22 @@ was not recorded), and the power-on row could not finish.
   (two `signoff sim` runs side by side, 2026-12-25 around 01:10 UTC). The noise decks keep the
   default solver, since ngspice 45 runs no .noise under KLU.
 
+## Wire resistance in the whole-LNA benches
+
+The LNA's benches keep capacitance-only extraction because wire resistance costs more than the 1.5
+times that would allow it. One two-tone pair at tt (`signoff sim ... twotone --corner tt
+--samples 0`, `/usr/bin/time` around it, two or three runs at once on 2026-12-25 between 05:30 and
+05:59 UTC, on the redrawn lna_core and ds_out with ds_bias at capacitance only):
+
+| lna_core | ds_out | CPU of the pair, s | against capacitance only |
+|---|---|---|---|
+| capacitance only | capacitance only | 162 | 1.00 |
+| wire resistance (3,138 resistors) | capacitance only | 296 | 1.83 |
+| wire resistance | wire resistance (8,477 resistors) | 523 | 3.23 |
+
+Each drawn block's own configuration extracts it with wire resistance instead, and `make wire`
+records the LNA's benches with it beside the sign-off's figures (`doc/wire.md`).
+
 ## Why one microsecond shows a self-oscillation
 
 The idle window starts from the ramp's state, in which rf_out still moves by tens of nV as the

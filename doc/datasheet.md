@@ -19,7 +19,8 @@ without per-part trim, where a fixed gate voltage loses it.
                   |         |      (vcas)           |                                       so -- Cout -- rf_out
                   Rb1      Ls 0.85 nH               +-- Cc5 -- M5 aux (weak inversion) -----+
  cgm_ref --ib1, ib2--> ds_bias --vb1, vcas--> lna_core
-                       ds_bias --vg_main, vg_aux, vsink, vsink_aux--> ds_out
+                       ds_bias --vg_main, vg_aux, vgm_i, vga_i and the currents vsink, iaux--> ds_out
+                       ds_bias <--so_r, s5c, so_k-- ds_out (copies of M3, M4, M5, M6 beside them)
                        ds_bias <-- aux_en, trim2..0
 ```
 
@@ -203,7 +204,7 @@ transistors, so the model must not be used for blockers above about -20 dBm per 
 
 ## Trim and enable
 
-The auxiliary current is (4 + code) units of the temperature-law current, about 1.7 uA a unit in
+The auxiliary current is (4 + code) units of the temperature-law current, about 1.3 uA a unit in
 the auxiliary's copy at tt and 27 C (the sizing note in `cells/ds_bias.spice`, not a run), and the auxiliary carries 2.5 times its copy. The nominal code
 100 gives 8 units. One code step is 12.5 % of the nominal current, and codes 000 to 111 span 50 %
 to 138 % of it. Every row of this sheet holds at code 100, so no part needs trimming. The trim
@@ -216,8 +217,12 @@ keeps its current. The IM3 improvement rows compare the two states.
 ## Layout
 
 lna_core, ds_out and ds_bias are drawn by `layout/draw.py` (klayout.db) and pass DRC (KLayout and
-Magic) and LVS in their own configurations. Every LNA bench simulates their extracted netlists
-(capacitance only) with cgm_ref as schematic and the coils lumped.
+Magic) and LVS in their own configurations, where each is extracted with wire resistance and
+judged on one row of its own. The output stage's copies sit beside their originals in ds_out, and
+every path with RF or milliamps is a wide strap (`doc/paths.md`). Every LNA bench simulates the
+three blocks' capacitance-only extraction with cgm_ref as schematic and the coils lumped, because
+wire resistance made the two-tone pair 3.2 times as costly; `doc/wire.md` gives the LNA's figures
+with wire resistance beside them.
 
 ![lna_core](../layout/lna_core.png)
 ![ds_out](../layout/ds_out.png)

@@ -257,3 +257,75 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   3 ps would take CI to about 165 of its 180 CPU-minutes (an estimate, not run). It is not adopted
   in this change because it moves figures by more than the 0.2 dB the cheaper settings were held
   to. `signoff/pending` lists it.
+
+## Gain, noise and the replica lost to wire resistance on the drawn core
+- Seen: with lna_core extracted with wire resistance (signoff's own extraction, `parasitics = "rc"`
+  on the drawn cell, the rest as signed off), S21 at tt fell from 12.73 to 8.79 dB and NF rose from
+  3.22 to 5.04 dB; with all three blocks so extracted the replica ratio erred by 27, 37 and 17 % at
+  tt, ss_cold and ff_hot. Capacitance-only extraction, which the sign-off used, showed none of it.
+- Cause: M1's source reached the src pin on one 0.435 um met2 track (7.9 to 14.3 ohm in series
+  with Ls, against Ls's own 1.3 ohm of loss). The output stage's copies sat in ds_bias, away from
+  their originals, on shared 0.4 um tracks: Md4 in the middle of M4c on one vss track carrying
+  2.9 mA, and in ds_out M3's 6.5 mA passed M5's and M6's taps, so the copy of a weak-inversion
+  device no longer saw its original's source voltage.
+- Fix: the copies and their mirror diodes moved into ds_out beside their originals on shared
+  source straps (only currents cross from ds_bias), the auxiliary loop senses so at M5's source
+  strips through an 11 kohm tap that carries no current, and every path with RF or milliamps is a
+  wide stacked strap. Each drawn block's own configuration now extracts it with wire resistance,
+  and `make wire` records the LNA's benches with it beside the sign-off's figures.
+
+## ds_bias spacing after the copies moved out
+- Seen: KLayout's psdm.1 (0.38 um) failed three times in ds_bias after the copies' rows were
+  removed from its right-hand stack.
+- Cause: the folded resistors' guard ring had sat above an isolated p-well row, which left 5 um;
+  with that row gone it followed an ordinary row at 1.5 um, and its p+ implant came 0.34 um from
+  the row's ring.
+- Fix: the resistors start 0.5 um higher. DRC is clean again.
+
+## Auxiliary loop's systematic offset at ff_hot
+- Seen: on the schematic the replica ratio erred by 1.84 % at ff_hot, code 100, 1.98 % at code 000
+  and 1.77 % at code 111, against 0.10 % at tt, with s5c sitting 0.82 to 0.88 mV above so_k (replica
+  bench, `--at code2=0` and `--at code1=1 --at code0=1`); 0.18 to 0.21 mV the other way at
+  ss_cold. At ff_hot the OTA's output vga_i sits 0.47 V under its mirror's diode side om.
+- Cause: the cascoded pfet load. With vga_i low and om high, the diode side's cascode Ca runs at
+  a small Vsd while Cb has plenty, so the two load halves do not carry equal currents. Shown by
+  sizing runs at ff_hot, code 000 (replica bench, schematic): La and Lb at 16/8 instead of 64/8 cut the
+  offset to 0.26 mV, while more Vsd across La and Lb (vpc's diode at a quarter of its W/L) raised it
+  to 1.20 mV. Longer input cascodes Ka, Kb (l 4) raised it to 1.00 mV, wider ones (128/1) cut it
+  to 0.53 mV, and longer load cascodes (l 4) left it at 0.85 mV.
+- Fix: none adopted. The balance moves with the corner: La, Lb at 24/12 read 0.26 mV at ff_hot but
+  6.0 mV and a 22.9 % ratio error at ss_cold, and 32/8 read -0.54 mV at ss_cold, so a fixed
+  resizing trades one corner for the other, and a smaller load also raises its random offset in
+  the mismatch row. The row (3 %) holds with about 1 % to spare at ff_hot; a cascode gate that
+  follows the load's own Vsg is the next thing to try. Listed in `signoff/pending`.
+
+## Cancellation lost after ds_out was redrawn with its copies
+- Seen: with ds_out's new drawing extracted (capacitance only, everything else schematic) the IM3
+  improvement at tt fell from 20.3 dB on the schematic to 11.3 dB; the three blocks extracted read
+  10.9 dB (two-tone pairs at tt, `signoff sim`, 2026-12-25).
+- Cause: the capacitance on so. Rerunning that pair from signoff's deck with parts of ds_out's
+  extracted capacitance removed read 19.6 dB with none of it, 17.2 dB with none on so, and 12.6 dB
+  with none on g3, g5 and the tank; no single neighbour of so (vss and vdd, so_r, vsink) gave more
+  than 2.6 dB back. The load on so moves the second-order term of the followers' composite cubic,
+  and so the auxiliary current that cancels it: the trim codes read 14.4, 19.1, 17.6, 13.8 and
+  11.3 dB at 4, 5, 6, 7 and 8 units.
+- Fix: the unit current is scaled by 0.74 (Mgx 17 fingers instead of 23), a compromise between the
+  corners, because at ss_cold and ff_hot the cancelling current sits higher than at tt (with
+  the three blocks extracted, 7, 8 and 9 units of 1.2 uA read 22.8, 18.5 and 14.7 dB at tt, 9.1,
+  10.7 and 12.3 dB at ss_cold and 11.9, 14.2 and 16.6 dB at ff_hot). The two-tone pair then reads
+  17.05, 11.50 and 15.21 dB at tt, ss_cold and ff_hot. ss_cold stays under the 12 dB target; how
+  the cancelling current moves with process is the next piece of work, and `signoff/pending`
+  lists it.
+
+## Gain and the hot noise row lost to the redrawn core's capacitance
+- Seen: after lna_core was redrawn for wire resistance, the sign-off (capacitance only) read S21
+  11.88 dB at tt and 10.01 dB at ss_cold, against 12.73 and 11.44 dB before, and NF at ss, 1.62 V,
+  85 C 5.46 dB, over the specification's 5 dB (`make signoff` on the working tree, 2026-12-25
+  06:12 to 06:34 UTC).
+- Cause: capacitance from the tank, the amplifier's output, to M1's source and gate. The src and
+  tank straps ran their met3 fingers side by side across the row: src-tank 22.0 fF against 6.7 fF
+  before, gate1-tank 7.1 against 1.9 fF, g1-tank 3.3 against 0.7 fF. Rerunning the ss_cold sparam
+  deck with those couplings deleted from the extraction gave back 1.02 dB of S21; deleting every
+  capacitance of lna_core gave back 2.35 dB, and the tank's own capacitance to its AC grounds
+  0.39 dB. Moving the bottom-plate capacitance of Cc3 and Cc5 from the gates to the tank (a
+  flipped MIM) would give 0.05 dB, so the coupling capacitors stay as drawn.
