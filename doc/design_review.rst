@@ -179,11 +179,13 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - serious
      - lna_core redrawn with src and tank on met3 and met4 straps across the row (src pin at
        mid-row), every cut a contact of its own, and Rg1 with wide heads (``doc/paths.md``): src
-       1.21 ohm from M1's sources to the pin, of which about 0.9 ohm is the diffusion licons; the
+       1.28 ohm from M1's sources to the pin, of which about 0.9 ohm is the diffusion licons; the
        0.5 ohm asked for is not met and ``signoff/pending`` lists it. lna_core's own configuration
-       extracts it with wire resistance; its row core_nf reads 3.70, 3.53 and 3.90 dB at tt,
+       extracts it with wire resistance; its row core_nf reads 3.19, 2.89 and 3.61 dB at tt,
        ss_cold and ff_hot (limit 5). The planted fault m1_source_strap (the strap cut back to one
-       minimum-width met2 track) reads 5.49 to 5.90 dB and fails it.
+       minimum-width met2 track) reads 4.51 to 5.47 dB and fails it at ff_hot. The wider gate
+       wiring added about 50 fF to M1's gate, which put the input match under the band; Cex went
+       from 14 x 14 to 12 x 12 um (``doc/failures.md``).
      - row core_nf of ``signoff/lna_core.toml``; fault m1_source_strap; ``make wire``
    * - W2
      - The output stage's copies sat in ds_bias, away from their originals, on shared 0.4 um

@@ -49,39 +49,40 @@ ds_bias, so there is no RTL, no OpenROAD flow, no Icarus reset test and no logic
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 18e6ace
-with an empty HOME, on 2026-12-25 from 03:06 to 03:27 UTC (its `spec/table.md` and
+Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 1e19050
+with an empty HOME, on 2026-12-25 from 06:58 to 07:19 UTC (its `spec/table.md` and
 `spec/values.csv`, turned into this table by `tools/results_table.py`). lna_core, ds_out and
 ds_bias are simulated from their extracted layouts (capacitance only) and cgm_ref from its
 schematic (the Netlists column); signoff's status reads "on the schematic" because cgm_ref has no
 layout. The model rows come from the Verilog-A model fitted at each corner. The three block
-configurations passed DRC, LVS and their own rows, and the two planted circuit faults and the
-layout fault were caught. The verdict was SIGNOFF PASS for every configuration. The two-tone
+configurations passed DRC, LVS and their own rows on their extraction with wire resistance, and
+the two planted circuit faults and the two layout faults were caught. `doc/wire.md` has the LNA's
+short benches and two-tone pair with the blocks' wire resistance beside these figures. The verdict was SIGNOFF PASS for every configuration. The two-tone
 figures at ss_cold carry up to 1.8 dB of numerical error from the 4 ps step (`signoff/pending`,
 `doc/failures.md`); no row is near its limit there.
 
 | Row | Limit | tt | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
-| s21: S21 at 2.44 GHz | at least 9 | 12.73 | 11.436 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 7.779 | 5.0382 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 18.5 | 14.37 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 8.905 to 24.08 | 8.9054 | dB | tt sample 10 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 3.215 | 3.564 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -17.16 | -12.423 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| power: supply power at typical | at most 30 | 26.9 | 26.901 | mW | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.5844 | 1.5622 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 1.868 | 2.8564 | us | ss_cold tramp=1e-06 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.089 | 1.0662 |  | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 3.016e-05 | 3.0163e-05 | mV | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 12.74 | 11.414 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | 9.304 | 9.3044 | dBm | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 7.779 | 5.0382 | dBm | ss_cold | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 18.5 | 18.498 | dB | tt | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| replica_ratio: I(M5)/I(M6) within 3% of 1 by .op: M5 follows its copy and M6 sinks 2.5 times the copy's current, so this holds when the copy sits at M5's terminal voltages | at most 3 | 0.1181 | 1.829 | % | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 0 | 0.28349 | % | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.8591 | dB | ss_cold temp=85 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | at least 9 | 12.74 | 11.425 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | at least -8 | 7.222 | 5.5438 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| s21: S21 at 2.44 GHz | at least 9 | 13.24 | 11.642 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 6.399 | 3.3381 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 17.51 | 12.154 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 8.988 to 20.07 | 8.9883 | dB | tt sample 16 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 2.943 | 3.2373 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -23.82 | -17.379 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| power: supply power at typical | at most 30 | 26.87 | 26.867 | mW | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.3133 | 1.7193 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 2.002 | 2.8148 | us | ss_cold tramp=1e-06 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.09 | 1.0666 |  | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 3.511e-05 | 3.5112e-05 | mV | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 13.24 | 11.614 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | 4.745 | 4.7453 | dBm | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 6.399 | 3.3381 | dBm | ss_cold | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 17.51 | 17.513 | dB | tt | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | at most 3 | 0.1355 | 1.9079 | % | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 5.012 | 6.0256 | % | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.4695 | dB | ss_cold temp=85 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | at least 9 | 13.24 | 11.629 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | at least -8 | 6.105 | 3.8613 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
 
 The power-on row runs in two transients: the supply ramp from 0 V with no operating point at the
 solver's own steps (`benches/ramp.sp`), then the two tones at 4 ps from the ramp's node voltages at
@@ -104,22 +105,23 @@ holds the two within 2 dB. `doc/datasheet.md` has the coefficients and errors at
 
 A comparison, not part of the IP (`make compare`, `study/compare.py`): the two-tone pair on the
 circuit as built, and on the same circuit with both follower gates driven from fixed voltages
-equal to their tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0404 V) through the same
-filters, as published designs bias them. Run of 2026-12-24 17:36 UTC, lna_core, ds_out and ds_bias
-extracted (capacitance only), cgm_ref as schematic (`study/compare.md` has the cell hashes).
+equal to their tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0298 V) through the same
+filters, as published designs bias them. Run of 2026-12-25 07:33 UTC on the redrawn blocks, lna_core,
+ds_out and ds_bias extracted (capacitance only), cgm_ref as schematic (`study/compare.md` has the
+cell hashes).
 
 | condition | IM3 improvement, tracking (dB) | IM3 improvement, fixed gates (dB) | IIP3, tracking (dBm) | IIP3, fixed gates (dBm) |
 |---|---|---|---|---|
-| tt, -40 C | 17.15 | 3.82 | 6.55 | -0.14 |
-| tt, 27 C | 18.50 | 18.48 | 7.78 | 7.76 |
-| tt, 85 C | 17.49 | 10.89 | 6.86 | 3.97 |
-| ss_cold | 14.37 | 3.49 | 5.04 | -0.83 |
-| ff_hot | 14.70 | 4.60 | 5.33 | 2.03 |
+| tt, -40 C | 15.98 | 3.70 | 5.24 | -1.17 |
+| tt, 27 C | 17.51 | 17.62 | 6.40 | 6.44 |
+| tt, 85 C | 15.71 | 8.35 | 5.28 | 2.01 |
+| ss_cold | 12.15 | 2.84 | 3.34 | -1.76 |
+| ff_hot | 14.69 | 5.48 | 4.39 | 1.54 |
 
-At these five conditions the tracking bias keeps at least 14.4 dB, and fixed gates lose 6.6 to
-13.3 dB of it away from the point where they were set. Between them the tracking bias gives less:
-8.5 dB at ff, 1.98 V, 27 C (`study/records.md`) and 6.7 dB at the ff crossing with high passives
-(`doc/crossings.md`).
+At these five conditions the tracking bias keeps at least 12.2 dB, and fixed gates lose 7.4 to
+12.3 dB of it away from the point where they were set. Between them the tracking bias gives less:
+5.5 dB at the ff crossing with high passives, 27 C (`doc/crossings.md`, under the specification's
+6 dB and listed in `signoff/pending`).
 
 ![compare](study/compare.png)
 

@@ -67,6 +67,14 @@ times that would allow it. One two-tone pair at tt (`signoff sim ... twotone --c
 | wire resistance (3,138 resistors) | capacitance only | 296 | 1.83 |
 | wire resistance | wire resistance (8,477 resistors) | 523 | 3.23 |
 
+`make wire`, run beside a clean-clone CI run and niced, read 4.07, 3.53 and 4.09 times at tt,
+ss_cold and ff_hot (`doc/wire.md`): both cost well over 1.5 times. With ds_bias extracted with
+wire resistance as well (25,194 resistors), one sparam run took 497 CPU-s against 14.
+
+The clean-clone CI run of commit 1e19050 (2026-12-25 06:58 to 07:19 UTC, with `make wire`
+started beside it, niced) took 20.6 minutes of wall time and 123.7 CPU-minutes (`/usr/bin/time
+-v`); the per-bench table above is from the earlier run of 18e6ace.
+
 Each drawn block's own configuration extracts it with wire resistance instead, and `make wire`
 records the LNA's benches with it beside the sign-off's figures (`doc/wire.md`).
 

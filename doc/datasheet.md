@@ -58,7 +58,7 @@ high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, from `signoff run signoff/lna.toml` as
-`.ci/run` ran it on a clean clone (commit 18e6ace, 2026-12-25 03:06 to 03:27 UTC, an empty HOME), turned into this table by
+`.ci/run` ran it on a clean clone (commit 1e19050, 2026-12-25 06:58 to 07:19 UTC, an empty HOME), turned into this table by
 `python3 tools/results_table.py --datasheet`. Min and Max are over the corners (and samples) the
 row runs at; Typ is the value at tt. lna_core, ds_out and ds_bias are simulated from their extracted
 layouts (capacitance only) and cgm_ref from its schematic (the Source column). signoff's status says "on the
@@ -67,26 +67,26 @@ trim code 100 with aux_en high unless said.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| s21: S21 at 2.44 GHz | tt, ss_cold, ff_hot | 11.436 | 12.73 | 12.733 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| iip3: IIP3 from a two-tone transient at -30 dBm per tone | tt, ss_cold, ff_hot | 5.0382 | 7.779 | 7.779 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | tt, ss_cold, ff_hot | 14.37 | 18.5 | 18.498 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | 30 mismatch samples at tt | 8.9054 | 8.905 to 24.08 | 24.078 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | 3.2154 | 3.215 | 3.564 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| s11: S11, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | -24.341 | -17.16 | -12.423 | at most -6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| power: supply power at typical | tt | 26.901 | 26.9 | 26.901 | at most 30 | mW | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.47288 | 0.5844 | 1.5622 | at most 2 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | tt, ss_cold, ff_hot; tramp 1e-06 s, 0.001 s | 0 | 0 to 1.868 | 2.8564 | at most 10 | us | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | tt, ss_cold, ff_hot | 1.0662 | 1.089 | 1.1102 | at least 1 |  | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.2924e-05 | 3.016e-05 | 3.0163e-05 | at most 1 | mV | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | tt, ss_cold, ff_hot | 11.414 | 12.74 | 12.739 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | tt | 9.3044 | 9.304 | 9.3044 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| iip3_stretch: stretch: IIP3 at least -3 dBm | tt, ss_cold, ff_hot | 5.0382 | 7.779 | 7.779 | at least -3 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
-| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | tt | 18.498 | 18.5 | 18.498 | at least 10 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
-| replica_ratio: I(M5)/I(M6) within 3% of 1 by .op: M5 follows its copy and M6 sinks 2.5 times the copy's current, so this holds when the copy sits at M5's terminal voltages | tt, ss_cold, ff_hot | 0.11807 | 0.1181 | 1.829 | at most 3 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | tt, ss_cold, ff_hot | 0 | 0 | 0.28349 | at most 20 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | ss_cold; temp 85 C | 4.8591 |  | 4.8591 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | tt, ss_cold, ff_hot | 11.425 | 12.74 | 12.738 | at least 9 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | tt, ss_cold, ff_hot | 5.5438 | 7.222 | 7.2217 | at least -8 | dBm | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| s21: S21 at 2.44 GHz | tt, ss_cold, ff_hot | 11.642 | 13.24 | 13.24 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | tt, ss_cold, ff_hot | 3.3381 | 6.399 | 6.3985 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | tt, ss_cold, ff_hot | 12.154 | 17.51 | 17.513 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | 30 mismatch samples at tt | 8.9883 | 8.988 to 20.07 | 20.071 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | 2.9428 | 2.943 | 3.2373 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| s11: S11, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | -23.819 | -23.82 | -17.379 | at most -6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| power: supply power at typical | tt | 26.867 | 26.87 | 26.867 | at most 30 | mW | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.31333 | 0.3133 | 1.7193 | at most 2 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | tt, ss_cold, ff_hot; tramp 1e-06 s, 0.001 s | 0 | 0 to 2.002 | 2.8148 | at most 10 | us | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | tt, ss_cold, ff_hot | 1.0666 | 1.09 | 1.1105 | at least 1 |  | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.2346e-05 | 3.511e-05 | 3.5112e-05 | at most 1 | mV | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | tt, ss_cold, ff_hot | 11.614 | 13.24 | 13.241 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | tt | 4.7453 | 4.745 | 4.7453 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | tt, ss_cold, ff_hot | 3.3381 | 6.399 | 6.3985 | at least -3 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | tt | 17.513 | 17.51 | 17.513 | at least 10 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
+| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | tt, ss_cold, ff_hot | 0.13549 | 0.1355 | 1.9079 | at most 3 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | tt, ss_cold, ff_hot | 0 | 5.012 | 6.0256 | at most 20 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | ss_cold; temp 85 C | 4.4695 |  | 4.4695 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | tt, ss_cold, ff_hot | 11.629 | 13.24 | 13.241 | at least 9 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | tt, ss_cold, ff_hot | 3.8613 | 6.105 | 6.1206 | at least -8 | dBm | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 
 The verdict of that run was SIGNOFF PASS. The three block configurations passed DRC, LVS and
 their own rows, and both planted circuit faults and the layout fault were caught. The power-on row
@@ -105,18 +105,18 @@ from the runs that `doc/plots/README.md` names.
 
 The comparison (`make compare`, not part of the IP) runs the two-tone pair on the circuit as
 built and on the same circuit with both follower gates driven from fixed voltages equal to their
-tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0404 V), as published designs bias them (run
-of 2026-12-24 17:36 UTC, extracted core with capacitance only, `study/compare.md`).
+tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0298 V), as published designs bias them (run
+of 2026-12-25 07:33 UTC on the redrawn blocks, extracted with capacitance only, `study/compare.md`).
 
 | condition | IM3 improvement, tracking (dB) | IM3 improvement, fixed gates (dB) | IIP3, tracking (dBm) | IIP3, fixed gates (dBm) |
 |---|---|---|---|---|
-| tt, -40 C | 17.15 | 3.82 | 6.55 | -0.14 |
-| tt, 27 C | 18.50 | 18.48 | 7.78 | 7.76 |
-| tt, 85 C | 17.49 | 10.89 | 6.86 | 3.97 |
-| ss_cold | 14.37 | 3.49 | 5.04 | -0.83 |
-| ff_hot | 14.70 | 4.60 | 5.33 | 2.03 |
+| tt, -40 C | 15.98 | 3.70 | 5.24 | -1.17 |
+| tt, 27 C | 17.51 | 17.62 | 6.40 | 6.44 |
+| tt, 85 C | 15.71 | 8.35 | 5.28 | 2.01 |
+| ss_cold | 12.15 | 2.84 | 3.34 | -1.76 |
+| ff_hot | 14.69 | 5.48 | 4.39 | 1.54 |
 
-Fixed gates match the tracking bias only where they were set, and lose 6.6 to 13.3 dB of
+Fixed gates match the tracking bias only where they were set, and lose 7.4 to 12.3 dB of
 improvement elsewhere.
 
 The same comparison against temperature at each process, on the model fitted with aux_en high and
@@ -130,9 +130,10 @@ transistors' own two-tone pairs beside it:
 | ff, 1.98 V, low | -40 / 27 / 85 | not fitted / 9.9 / 17.7 | 11.1 / 8.5 / 14.7 | - / - / 4.6 |
 
 The improvement is lowest at ff and 27 C (8.5 dB on the transistors), a point between the
-sign-off corners, and at the crossing of ff with high passives at 27 C (6.7 dB in `doc/crossings.md`,
-run on the cells before the start-up change).
-Both meet the 6 dB limit with little margin. At ff and -40 C the one-tone fit is refused: the
+sign-off corners, and at the crossing of ff with high passives at 27 C (5.5 dB on the redrawn
+blocks in `doc/crossings.md`, run of 2026-12-25 07:24 UTC). These records were made on the circuit
+before the output stage was redrawn with its copies. The first meets the 6 dB limit with little
+margin and the crossing now misses it (`signoff/pending`). At ff and -40 C the one-tone fit is refused: the
 gain moves less than 0.05 dB up to -17 dBm.
 
 ![records_temp](../study/records_temp.png)
@@ -159,20 +160,21 @@ non-numeric values, or one that never leaves the small-signal region.
 The model bench (`python3 -m tiltproof.modelbench`, in `signoff/lna.toml`) makes this sweep on the
 transistors at each corner, fits it, and runs the fitted Verilog-A model and the transistors
 through the same two-tone transient at -30 dBm per tone. From the clean-clone CI run of
-commit 18e6ace, 2026-12-25 03:06 to 03:27 UTC (lna_core, ds_out and ds_bias extracted with capacitance only, cgm_ref schematic; every figure below comes
-from the model bench):
+commit 1e19050, 2026-12-25 06:58 to 07:19 UTC (lna_core, ds_out and ds_bias extracted with capacitance only, cgm_ref schematic; every figure below comes
+from the model bench's `model_params.txt` and printed figures):
 
 | corner | K1 | K3 (V^-2) | K5 (V^-4) | one-tone IIP3 (dBm) | model two-tone IIP3 (dBm) | transistor two-tone IIP3 (dBm) | error (dB) | NF at 2.44 GHz, model / transistors (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.979 + 4.222j | -3.73 + 23.62j | -2937 - 33225j | +7.22 | +7.19 | +7.78 | 0.58 | 3.18 / 3.18 |
-| ss_cold | 2.899 + 2.341j | -1.32 - 8.94j | -11205 - 8530j | +5.54 | +5.51 | +5.04 | 0.47 | 3.36 / 3.36 |
-| ff_hot | -1.037 + 3.810j | 9.19 + 6.63j | 3338 - 19248j | +6.93 | +6.89 | +5.33 | 1.56 | 3.29 / 3.29 |
+| tt | 1.371 + 4.605j | -6.89 + 36.98j | -10293 - 61983j | +6.11 | +6.09 | +6.40 | 0.31 | 2.91 / 2.91 |
+| ss_cold | 3.241 + 2.495j | -7.73 - 16.13j | -19033 - 13920j | +3.86 | +3.83 | +3.34 | 0.50 | 3.04 / 3.04 |
+| ff_hot | -0.930 + 4.274j | 8.09 + 2.52j | 5879 - 33048j | +6.12 | +6.11 | +4.39 | 1.72 | 3.03 / 3.03 |
 
 The error stays within the specification's 2 dB at every corner. It is largest at ff_hot, where
-the transistors' lower and upper IM3 differ by 1.8 dB and a memoryless model gives both sides
-equal. The level range (-36 to -17 dBm) was chosen by refitting these three corners' sweeps, so
-the table is not an independent test of it (`doc/failures.md`). The bench takes 230 to 262 CPU-s a
-corner in that run (`doc/cpu.md`), two ngspice runs at once for most of it.
+the transistors' lower and upper IM3 differ most and a memoryless model gives both sides equal.
+The level range (-36 to -17 dBm) was chosen by refitting the three corners' sweeps of an earlier
+circuit, so the table is not an independent test of it (`doc/failures.md`). The bench took 230 to
+262 CPU-s a corner in the CI run of commit 18e6ace (`doc/cpu.md`), two ngspice runs at once for
+most of it.
 
 ![onetone](plots/onetone.png)
 
@@ -190,7 +192,7 @@ a 50 ohm output. Nothing is fitted inside the module.
 The model bench writes the parameters it fitted at each corner to `model_params.txt` in its run
 folder. The module holds near 2.44 GHz and up to the sweep's top level: one tone of -17 dBm, or two
 tones of about -23 dBm each. It has no memory, so it gives equal lower and upper IM3 where the transistors differ
-by up to 1.8 dB (ff_hot, the model bench of the CI run above), and it does not model the frequency response away from 2.44 GHz.
+by up to 1.8 dB (ff_hot, the model bench of the CI run of 18e6ace), and it does not model the frequency response away from 2.44 GHz.
 
 Output and IM3 against input power per tone, two tones at 2.42 and 2.44 GHz (`make records`, run
 of 2026-12-24 16:51 UTC, `study/records.md`): the model fitted at each corner as lines, the
@@ -233,13 +235,14 @@ with wire resistance beside them.
 - The two-tone figures at ss_cold and in mismatch sample 23 carry up to 1.8 dB of numerical error
   from the 4 ps step (3 ps reads ss_cold's IIP3 4.80 against 5.04 dBm). No row is near its limit
   there. It stands in `signoff/pending` (`doc/failures.md`).
-- The copies M3c, M4c, M5c and M6c in ds_bias are not drawn beside their originals in ds_out,
-  because the blocks are drawn apart. Gradients between the blocks are therefore not matched.
-  Random mismatch is in the 30-sample row.
-- Design targets beyond the specification, from `doc/crossings.md` (run on the cells before the
-  start-up change): IM3 improvement under 12 dB at three crossings (6.7 dB at ff with high
-  passives, 27 C), NF 4.87 dB at ss, 85 C, 1.62 V, and vg_main and vg_aux moving up to 2.3 % over
-  1.62 to 1.98 V against a 1 % target. The worst of 30 mismatch samples is 8.91 dB on the
-  extracted core against a 10 dB target for the schematic.
+- With the blocks' wire resistance (`doc/wire.md`), S21 reads about 1.1 dB lower and NF about
+  0.85 dB higher than in the table above (10.52 dB and 4.12 dB at worst, still inside the
+  specification), against design targets of 0.3 and 0.2 dB; M1's source sits 1.28 ohm from its
+  pin against a 0.5 ohm target (`doc/paths.md`).
+- The IM3 improvement is 5.5 dB at the crossing ff, 27 C, 1.8 V with high passives, under the
+  specification's 6 dB, and 9.7 dB at ss, 27 C with low passives (`doc/crossings.md`, run of
+  2026-12-25 07:24 UTC). vg_main and vg_aux move up to 2.3 % over 1.62 to 1.98 V against a 1 %
+  target. The worst of 30 mismatch samples is 8.99 dB on the extracted core, and the replica
+  ratio errs by 1.91 % at ff_hot against a 1 % target.
 - The one-tone estimate needs the gain to move at least 0.05 dB over the sweep. At ff and -40 C it
   does not, and the fitter refuses the sweep.

@@ -329,3 +329,39 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   capacitance of lna_core gave back 2.35 dB, and the tank's own capacitance to its AC grounds
   0.39 dB. Moving the bottom-plate capacitance of Cc3 and Cc5 from the gates to the tank (a
   flipped MIM) would give 0.05 dB, so the coupling capacitors stay as drawn.
+- Fix: the tank's via stacks sit on the upper half of each strip and its fingers cross the gate
+  bands in met4, the src stacks on the lower half, with a vss line over the upper gate band
+  (src-tank 3.3 fF, gate1-tank 3.3 fF, g1-tank 1.4 fF): S21 at ss_cold 10.54 dB. The noise row at
+  85 C still read 5.29 dB. Deleting capacitance classes from the extraction in that noise deck
+  showed the gate's own load as the rest (gate1, g1 and in to vss: 0.49 dB; gate1 and g1 to src:
+  0.26 dB): the wider gate wiring had added about 28 fF to gate1, which moved the input match
+  below the band. Cex went from 14 x 14 to 12 x 12 um (rerunning the extracted decks with Cex at
+  14, 13, 12.5 and 12 um read S21 at tt 12.29, 12.77, 12.99 and 13.20 dB and S11 at ff_hot -19.8,
+  -23.4, -20.3 and -17.9 dB). With it, NF at ss, 1.62 V, 85 C reads 4.47 dB and S21 13.24, 11.64
+  and 12.61 dB at tt, ss_cold and ff_hot (`signoff sim` on the capacitance-only configuration,
+  2026-12-25 about 06:55 UTC).
+
+## IM3 improvement under 6 dB at the fast, high-passives crossing
+- Seen: `make crossings` on the redrawn core (run of 2026-12-25 07:24 UTC) read 5.54 dB of IM3
+  improvement at ff, 27 C, 1.8 V, resistors and capacitors high, under the specification's 6 dB,
+  and 9.66 dB at ss, 27 C with low passives; every sign-off corner holds (12.15 dB at ss_cold).
+- Cause: not separated yet. The review of the drawn core found the input stage's IM3 untracked at
+  ff, 27 C (P1), and the unit current, now set for the three sign-off corners (see the note on
+  the redrawn ds_out), sits lower than before.
+- Fix: none yet. Listed in `signoff/pending` with the split of the IM3 phasors that P1 asks for.
+
+## The LNA with wire resistance still short of the sign-off's figures
+- Seen: `make wire` (run of 2026-12-25 06:58 UTC, `doc/wire.md`): with lna_core, ds_out and ds_bias
+  extracted with wire resistance, S21 reads 12.16, 10.52 and 11.67 dB at tt, ss_cold and ff_hot,
+  1.08, 1.12 and 0.94 dB under the capacitance-only sign-off, and NF 3.74, 4.12 and 4.03 dB, 0.80
+  to 0.90 dB over it (targets 0.3 and 0.2 dB). The two-tone pair with lna_core and ds_out so
+  extracted reads an IM3 improvement of 13.77, 13.27 and 30.82 dB against 17.51, 12.15 and 14.69
+  dB. The replica ratio moves by at most 0.17 % and the specification's rows hold.
+- Cause: in lna_core, M1's gate path (11.8 ohm from the gates to Rg1, 5.4 ohm from Rg1 to Cin,
+  against the 3.9 ohm Rg1 stands for) and source (1.28 ohm), most of both in the poly, licon
+  and diffusion contacts that Magic prices; in ds_out, M3's source contacts (0.37 dB of follower
+  gain). The cancellation moves with the gain because the auxiliary's optimum does (see the
+  redrawn ds_out), so the improvement is not a fixed offset between the two extractions.
+- Fix: not yet. Rg1 still stands for the gate resistance that capacitance-only runs cannot see,
+  and with wire resistance it is counted a second time, so the figures with wire resistance are
+  pessimistic on the gate. Listed in `signoff/pending`.
