@@ -252,7 +252,7 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
        that path's drop to the loop's offset: 20 ohm there read 3.10 % at ff_hot, code 111.
      - serious
      - s5c is drawn as a short strap from M5c's source strips to M6c's drains with the pin on it.
-       On ds_out's extraction with wire resistance, at the copies bench's operating point at tt,
+       On ds_out's extraction with wire resistance, at the operating point of its bench (then ``benches/copies.sp``, now merged into ``benches/output_stage.sp``) at tt,
        s5c's mesh spans -0.27 to +0.16 mV about the pin (``tools/drops.py``), worth at most 0.5 %
        of M5c's current, and copies_ratio reads 0.14 % against 0.10 % on the schematic. Not
        drawn as a separate sense line.
@@ -263,7 +263,7 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - minor
      - Both rails carry only M5's and M5c's currents (37 and 15 uA at tt) on straps of their own
        to their pins: on the extraction the drains sit within 0.13 and 0.09 mV of their pins at tt
-       (``tools/drops.py`` on the copies bench). In lna_top they join vdd; they are not drawn as one
+       (``tools/drops.py`` on that bench). In lna_top they join vdd; they are not drawn as one
        net, so that the row reads both currents.
      - row copies_ratio; the rails' drops read from its run
    * - X4

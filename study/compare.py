@@ -26,18 +26,24 @@ CONDITIONS = {
 }
 
 
-def run_sim(config, bench, corner, out, extra=(), cell_dir="cells"):
-    """One `signoff sim` run; returns its printed figures, or raises if it failed or printed none."""
-    cmd = ["signoff", "sim", "-D", f"cell_dir={cell_dir}", config, bench, "--corner", corner, *extra,
-           "--out", str(out)]
-    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+def printed_figures(text, bench, corner):
+    """NAME=value figures of the line `signoff sim` prints for one bench at one corner."""
     figures = {}
-    for line in proc.stdout.splitlines():
+    for line in text.splitlines():
         head, sep, body = line.partition(": ")
         if sep and head.startswith(f"{bench} {corner}") and "=" in body:
             for item in body.split(", "):
                 name, _, value = item.partition("=")
                 figures[name.strip()] = float(value)
+    return figures
+
+
+def run_sim(config, bench, corner, out, extra=(), cell_dir="cells"):
+    """One `signoff sim` run; returns its printed figures, or raises if it failed or printed none."""
+    cmd = ["signoff", "sim", "-D", f"cell_dir={cell_dir}", config, bench, "--corner", corner, *extra,
+           "--out", str(out)]
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    figures = printed_figures(proc.stdout, bench, corner)
     if proc.returncode != 0 or not figures:
         raise RuntimeError(f"{shlex.join(cmd)} failed (exit {proc.returncode}):\n{proc.stdout[-2000:]}{proc.stderr[-2000:]}")
     return figures
@@ -58,6 +64,12 @@ def snapshot_cells(dest):
     for cell in (ROOT / "cells").glob("*.spice"):
         shutil.copy2(cell, dest / cell.name)
     return cell_hashes(dest)
+
+
+def cells_table(hashes):
+    """The hash table of the cells a sweep ran, and a note if cells/ has moved on since."""
+    return (["| cell file | hash |", "|---|---|"] + [f"| {name} | {h} |" for name, h in hashes]
+            + changed_note(hashes))
 
 
 def changed_note(hashes):
@@ -138,11 +150,8 @@ def write_md(rows, vgm, vga, started, cpu_min, hashes, path):
         f"`signoff sim {CONFIG} twotone|fixed --corner C --samples 0` ({cpu_min:.1f} CPU-minutes), on a",
         "copy of cells/ taken at the start. Cells as run (`git hash-object`):",
         "",
-        "| cell file | hash |",
-        "|---|---|",
     ]
-    lines += [f"| {name} | {h} |" for name, h in hashes]
-    lines += changed_note(hashes)
+    lines += cells_table(hashes)
     lines += ["", "![compare](compare.png)", ""]
     path.write_text("\n".join(lines))
 

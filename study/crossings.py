@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from compare import ROOT, changed_note, run_sim, snapshot_cells  # noqa: E402
+from compare import ROOT, cells_table, run_sim, snapshot_cells  # noqa: E402
 
 CONFIG = "study/crossings.toml"
 OUT = ROOT / "build" / "crossings"
@@ -128,11 +128,8 @@ def write_doc(results, started, cpu_min, hashes):
         f"`--at tramp=1e-6` and `--at tramp=1e-3`), three at once; {cpu_min:.1f} CPU-minutes in all. Every",
         "run simulates a copy of cells/ taken at the start; its files (`git hash-object cells/*.spice`):",
         "",
-        "| cell file | hash |",
-        "|---|---|",
     ]
-    lines += [f"| {name} | {h} |" for name, h in hashes]
-    lines += changed_note(hashes)
+    lines += cells_table(hashes)
     lines += [
         "",
         "## Misses",

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from compare import ROOT, changed_note, snapshot_cells  # noqa: E402
+from compare import ROOT, cells_table, printed_figures, snapshot_cells  # noqa: E402
 
 OUT = ROOT / "build" / "wire"
 DOC = ROOT / "doc" / "wire.md"
@@ -56,13 +56,7 @@ def run(variant, key, bench, corner, extra):
         text = proc.stdout.read()
         _, status, usage = os.wait4(proc.pid, 0)
         log.write(text)
-    figures = {}
-    for line in text.splitlines():
-        head, sep, body = line.partition(": ")
-        if sep and head.startswith(f"{bench} {corner}") and "=" in body:
-            for item in body.split(", "):
-                name, _, value = item.partition("=")
-                figures[name.strip()] = float(value)
+    figures = printed_figures(text, bench, corner)
     if os.waitstatus_to_exitcode(status) not in (0, 1) or not figures:
         raise RuntimeError(f"{shlex.join(cmd)} failed:\n{text[-2000:]}")
     return figures, usage.ru_utime + usage.ru_stime
@@ -128,11 +122,8 @@ def write_doc(results, started, hashes):
         "`--at`), three at once. Every run simulates a copy of",
         "cells/ taken at the start; its files (`git hash-object cells/*.spice`):",
         "",
-        "| cell file | hash |",
-        "|---|---|",
     ]
-    lines += [f"| {name} | {h} |" for name, h in hashes]
-    lines += changed_note(hashes)
+    lines += cells_table(hashes)
     lines.append("")
     DOC.write_text("\n".join(lines))
 

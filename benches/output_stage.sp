@@ -1,4 +1,5 @@
-* copies: the output stage's auxiliary follower against its copy beside it, biased by ds_bias, by .op
+* output_stage: ds_bias and the output stage it biases, by .op: the auxiliary replica loop's offset
+* (s5c against so as sensed) and the auxiliary follower's current against its copy's
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/ds_bias.spice
 .include cells/ds_out.spice
@@ -16,30 +17,32 @@ Rt2 vdd trim2 1k
 Rt1 0 trim1 1k
 Rt0 0 trim0 1k
 
-Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k ds_bias
+Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink_b iaux_b so_r s5c so_k ds_bias
 
-* OUTPUT STAGE: tank at vdd as through Lt, into 50 ohm; ammeters on M5's drains and on M5c's
+* OUTPUT STAGE: tank at vdd as through Lt, into 50 ohm
 Xout vdd 0 vdd out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k vdd_aux vdd_rep ds_out
 Rload out 0 50
+
+* AMMETERS: the two currents into the output stage, M5's drains and M5c's
+Vams vsink_b vsink 0
+Vama iaux_b iaux 0
 Vam5 vdd vdd_aux 0
 Vamc vdd vdd_rep 0
 
 .control
 set num_threads=1
 op
+let ota_offset_mv = abs(v(s5c) - v(so_k))*1000
 * M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages
 let i5_ua = i(Vam5)*1e6
 let i5c_ua = i(Vamc)*1e6
 let ratio = 2.5*i5c_ua/i5_ua
 let ratio_err_pct = abs(ratio - 1)*100
 let idd_ma = -i(Vdd)*1000
-let offset_mv = (v(s5c) - v(so_k))*1000
+let isink_ua = i(Vams)*1e6
+let iaux_ua = i(Vama)*1e6
 let tap_mv = (v(so_k) - v(xout.so))*1000
-let v_so = v(xout.so)
-let v_so_r = v(so_r)
-let v_s5c = v(s5c)
-let v_so_k = v(so_k)
-print ratio_err_pct ratio i5_ua i5c_ua idd_ma offset_mv tap_mv v_so v_so_r v_s5c v_so_k
-print v(vg_aux) v(vga_i) v(vsink) v(iaux) v(ib1)
+print ota_offset_mv ratio_err_pct ratio i5_ua i5c_ua idd_ma isink_ua iaux_ua tap_mv
+print v(xout.so) v(so_r) v(s5c) v(so_k) v(vg_main) v(vg_aux) v(vga_i) v(vsink) v(iaux) v(ib1)
 .endc
 .end

@@ -223,7 +223,7 @@ Magic) and LVS in their own configurations, where each is extracted with wire re
 judged on one row of its own. The output stage's copies sit beside their originals in ds_out, and
 every path with RF or milliamps is a wide strap (`doc/paths.md`). Every LNA bench simulates the
 three blocks' capacitance-only extraction with cgm_ref as schematic and the coils lumped, because
-wire resistance made the two-tone pair 3.2 times as costly; `doc/wire.md` gives the LNA's figures
+wire resistance made the two-tone pair 3.2 times as costly (`doc/cpu.md`); `doc/wire.md` gives the LNA's figures
 with wire resistance beside them.
 
 ![lna_core](../layout/lna_core.png)

@@ -365,3 +365,22 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
 - Fix: not yet. Rg1 still stands for the gate resistance that capacitance-only runs cannot see,
   and with wire resistance it is counted a second time, so the figures with wire resistance are
   pessimistic on the gate. Listed in `signoff/pending`.
+
+## ds_bias's sink current low once its rails had resistance
+- Seen: with ds_bias extracted with wire resistance, the sink current it sends into ds_out read
+  331 uA against 370 uA with capacitance only at tt (-10.4 %), and the bias reference's own vb1
+  replica M1r sat 12.9 mV over the vss pin (its bench, `signoff run signoff/ds_bias.toml`,
+  2026-12-25 about 04:58 UTC).
+- Cause: the rows' 0.4 um source tracks and 1.6 um rail columns. Mp3's four sources, which carry
+  the sink's 0.37 mA, sat 9.2 mV under the vdd pin while the diode that sets their gate did not.
+- Fix: wide source tracks on the rows whose rail carries tens of uA or more (Mp3's 3 um) and 4 um
+  vdd and vss columns. The sink current then reads 358 uA (-3.1 %) and Mp3's sources 1.9 mV under
+  the pin; `make wire` reads -11.2 to -13.5 uA at the three corners (`doc/wire.md`).
+
+## The loop bench blind to the auxiliary loop
+- Seen: a second review put 10 pF on s5c, which made the auxiliary loop overshoot 49 % to a fast
+  step, while the row loop_stability read 0.005 %.
+- Cause: the bench stepped the auxiliary loop through trim0, which reaches s5c only through Rsa and
+  Csa (about 75 ns), slower than the loop itself.
+- Fix: the bench pulls 1 uA more out of s5c with a 1 ns edge and reads vga_i: 1.9 % overshoot at
+  tt on the schematic, 6.0 % at worst in the sign-off.

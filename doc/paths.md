@@ -13,8 +13,9 @@ via2 and via3 3.4 ohm), so a column "to the terminals" includes each device's ow
 
 From the extraction with wire resistance (`parasitics = "rc"`) of the drawing in layout/lna_core.py,
 written by `signoff run signoff/lna_core.toml --out build/h_core3/run2` (SIGNOFF PASS;
-build/h_core3/run2/netlists/lna_core.spice). Each figure solves the extracted resistor
-network: the pin is grounded, a test current is shared equally over the device terminals of the path,
+build/h_core3/run2/netlists/lna_core.spice, a scratch run folder not kept; Cex was 14 x 14 um then,
+which moves no path below). Each figure solves the extracted resistor network (by scripts not kept
+in the project; `tools/resistance.py` solves a net from its port to each terminal): the pin is grounded, a test current is shared equally over the device terminals of the path,
 and the table gives the mean, lowest and highest terminal voltage per unit current, which is the
 resistance that the path puts in series with the whole device. DC currents are from the core_noise run
 at tt (M1 current from v(src) across Ls's 1.30 ohm of loss), with ff_hot in brackets.
@@ -63,7 +64,8 @@ gate1 0.08 dB and 0.16 dB, g1 0.07 dB and 0.09 dB.
 
 | core_noise, nf_max_db / gain_db | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| this drawing, rc (build/h_core3/run2) | 3.65 / 12.35 | 3.46 / 11.85 | 3.92 / 11.28 |
+| this drawing with Cex 12 x 12 um, rc (`signoff run signoff/lna_core.toml`, clean-clone CI of cd9ebdd; gain not printed there) | 3.19 / - | 2.89 / - | 3.61 / - |
+| this drawing with Cex 14 x 14 um, rc (build/h_core3/run2) | 3.65 / 12.35 | 3.46 / 11.85 | 3.92 / 11.28 |
 | the drawing before (src and tank met3 fingers side by side across the row), rc (build/h_core2/run1) | 3.70 / 12.11 | 3.53 / 11.39 | 3.90 / 11.28 |
 | the drawing before that (merged cuts, Rg1 heads of two rows, one bar across C1's gap), rc | 3.75 / 12.00 | 3.58 / 11.28 | 3.97 / 11.19 |
 | the earlier drawing, capacitance only | 3.00 / 13.33 | 2.78 / 13.33 | 3.35 / 11.94 |
@@ -89,8 +91,9 @@ row; 3,546 resistors; `signoff sim` of core_noise at tt with `parasitics = "rc"`
 
 From the extraction with wire resistance (`parasitics = "rc"`) of the drawing in layout/ds_out.py,
 written by `signoff run signoff/ds_out.toml --only drc,lvs,pex,spec` (drc, lvs, pex and spec passed;
-build/signoff/ds_out/netlists/ds_out.spice, 8,477 resistors). The bias is that run's .op of the copies
-bench at tt. Resistances solve the extracted resistor network as doc/paths_core.md does: the pin (or
+build/signoff/ds_out/netlists/ds_out.spice, 8,477 resistors). The bias is that run's .op of its bench
+at tt (then `benches/copies.sp`, now merged into `benches/output_stage.sp`). Resistances solve the
+extracted resistor network as the lna_core section does: the pin (or
 the far end) grounded, a test current shared equally over the device terminals of the path, mean and
 range of the terminal voltage per unit current. The metal column ties together, in place of the
 terminals, the first mesh node beyond each terminal's contacts, so it is the strap alone, with the DC
@@ -145,7 +148,7 @@ source tracks, and the vdd and vss columns of the channel are 4 um of met3 with 
 Figures from `signoff run signoff/ds_bias.toml` (SIGNOFF PASS, 25,194 resistors, run of 2026-12-25
 about 05:07 UTC, before the law device Mgx went from 23 to 17 fingers, which moves only the trim
 current) and one operating
-point of its bias_offset bench at tt on that netlist (`python3 tools/drops.py`, `python3
+point of its bench at tt (then `benches/bias_offset.sp`, now merged into `benches/output_stage.sp`) on that netlist (`python3 tools/drops.py`, `python3
 tools/resistance.py`); the currents are the bench's ammeters.
 
 | path | DC current (tt) | drawn | from the extraction |
