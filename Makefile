@@ -1,7 +1,7 @@
 # tiltproof-bias: tests, benches and sign-off of the 2.4 GHz derivative-superposition LNA
 
 CONFIG  := signoff/lna.toml
-CONFIGS := signoff/lna_core.toml signoff/ds_out.toml signoff/ds_bias.toml $(CONFIG)
+CONFIGS := signoff/lna_core.toml signoff/ds_out.toml signoff/ds_bias.toml $(CONFIG) signoff/lna_crossing.toml
 PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 BENCHES := sparam noise twotone idle replica loops poweron
@@ -59,6 +59,22 @@ records:
 .PHONY: wire
 wire:
 	$(PYTHON) study/wire.py
+
+# the IM3 at rf_out split into the input stage's part and the followers' own, nine points (outside CI)
+.PHONY: split
+split:
+	$(PYTHON) study/split.py
+
+# M1 driven by its own terminal voltages, and g3 of M1 and M3 alone (outside CI)
+.PHONY: probe
+probe:
+	$(PYTHON) study/probe.py
+	$(PYTHON) study/probe.py --g3
+
+# 30 mismatch samples of the two-tone pair at ss_cold, ff_hot and the ff, 27 C crossing (outside CI)
+.PHONY: mismatch-records
+mismatch-records:
+	$(PYTHON) study/mismatch_records.py
 
 # two-tone pair: cost of step, tolerances, solver and run length (outside CI, hours of CPU)
 .PHONY: twotone-cost

@@ -85,7 +85,7 @@ XPgf6 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 
 XPgf7 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XPgf8 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XMga ga ga vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32   ; IC about 0.2
-XMgx pgt ga xg vss sky130_fd_pr__nfet_01v8 w=136 l=2 nf=17 ad=20.88 as=20.88 pd=149.22 ps=149.22   ; sets the nominal auxiliary current: 1.3 uA a trim unit at tt, 27 C
+XMgx pgt ga xg vss sky130_fd_pr__nfet_01v8 w=168 l=2 nf=21 ad=25.52 as=25.52 pd=182.38 ps=182.38   ; sets the auxiliary current: 1.75 uA a trim unit in M5c at tt, 27 C; 17 fingers left the ff, 27 C crossing with high passives at 5.5 dB
 XRg xg vss vss sky130_fd_pr__res_high_po w=1 l=13   ; 4.7 kohm
 XPt1 ptx pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; diode of the trim units
 

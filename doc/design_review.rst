@@ -158,6 +158,21 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
        vg_aux 1.8 % (``doc/crossings.md``), over the 1 % target; a 1 ms ramp there settles 0.9 us
        after the crossing, and the startup row holds at every crossing.
      - replica bench supply sweep; startup at the crossings (``doc/crossings.md``)
+   * - P1
+     - At ff, 1.8 V, 27 C the IM3 improvement is 9.0 dB (6.6 with high passives): the followers'
+       own IM3 is cancelled there, but the input stage's, about 10 dB under the auxiliary-off total
+       and in phase with it, is tracked by nothing.
+     - serious
+     - The split at nine points (``doc/cancellation.md``) shows the input stage's part 7 to 11 dB
+       under the total at every point, so every improvement above that comes from the auxiliary
+       aimed at the total; M1's own g3 is 82 to 88 % of the stage's nonlinear current, and the
+       followers' load on the tank is not it. What moves with process is the main follower (M3 at
+       a fixed current on the flank of its g3: g3/g1 four times larger at ff than at ss), and with
+       the passives the law's poly resistor (-21 % of auxiliary current at high passives). The
+       law was raised 24 % (Mgx 21 fingers): every locked corner and crossing holds 6 dB, the
+       crossing at 6.60 dB; the 12 dB target is missed at two crossings and four of the nine
+       points, listed in ``signoff/pending`` with what would mend it.
+     - row im3_improvement_ff_rchigh (``signoff/lna_crossing.toml``); ``make split``; ``make probe``
    * - T1
      - The power-on run needed about 73 CPU-minutes at 4 ps from the ramp on and could not finish
        in its 45 minutes, so function_poweron had no figure and CI took about 80 minutes; the idle
@@ -210,9 +225,11 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - Holding the input stage's IM3 20 dB under the followers' at ff by current alone needs 40 to
        49 mW, and a law aimed at the total is not monotonic in temperature at ff.
      - serious
-     - Not taken up with the drawing: the mechanism comes first, from a phasor split at nine
-       points, in the work on the cancellation over process. ``signoff/pending`` lists it.
-     - listed in ``signoff/pending``
+     - Confirmed by the split's residues: the current that nulls the total goes 15 / 45 / 48 uA at
+       ff -40 / 27 / 85 C against 22 / 29 / 65 uA at tt. The mechanism is in ``doc/cancellation.md``
+       (P1). Tried and not kept: M1 at 17 % less current, M1 twice as wide, an auxiliary nfet at
+       the input (at most 5 dB off the input stage's IM3). The crossing is a binding row.
+     - row im3_improvement_ff_rchigh; ``make split``; listed in ``signoff/pending``
    * - V3
      - With M6c moved beside M6 on one strap, an ammeter on M6's return reads I6 + I6c and the row
        reports 28.6 %; with separate returns a few mV between them fails the row.

@@ -152,10 +152,11 @@ def plot_nf(plt, runs):
 def plot_onetone(plt, sweep):
     sweep = Path(sweep)
     a, y = onetone.read_sweep(sweep)
-    k = onetone.fit(a, y, sweep)
+    k, n = onetone.fit_window(a, y, sweep)
     g = y / a
-    x = np.linspace(0, a[-1] ** 2 * 1.05, 200)
-    gfit = k.k1 + 0.75 * k.k3 * x + 0.625 * k.k5 * x ** 2
+    x = np.linspace(0, a[n - 1] ** 2 * 1.05, 200)
+    gfit = (k.k1 + 3 / 4 * k.k3 * x + 5 / 8 * k.k5 * x ** 2 + 35 / 64 * k.k7 * x ** 3
+            + 63 / 128 * k.k9 * x ** 4)
     # the sweep sits in spec/BENCH/CORNER of its run folder
     run, bench, corner = sweep.parents[3], sweep.parent.parent.name, sweep.parent.name
     title = f"{bench} bench, {corner}, {stamp(sweep)}, run {run.name}; {netlists(run)}"
@@ -163,7 +164,7 @@ def plot_onetone(plt, sweep):
     fig, (am, ap) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
     am.plot(a ** 2 * 1e3, 20 * np.log10(np.abs(g)), "o", ms=4, label="transistor sweep, 2.44 GHz")
     am.plot(x * 1e3, 20 * np.log10(np.abs(gfit)), "-", lw=1,
-            label=f"fit K1 + (3/4) K3 A$^2$ + (5/8) K5 A$^4$, rms {100 * k.rms:.3g} %")
+            label=f"fit K1 to K9 over the lowest {n} levels, rms {100 * k.rms:.3g} %")
     ap.plot(a ** 2 * 1e3, np.angle(g, deg=True), "o", ms=4)
     ap.plot(x * 1e3, np.angle(gfit, deg=True), "-", lw=1)
     am.set_ylabel("|G| (dB)")

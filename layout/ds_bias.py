@@ -9,7 +9,7 @@ def ds_bias():
     # sizes that may still change with the netlist
     MP1_W = 48                   # vb1 mirror, in 4 um fingers as Mp0 and Mp2
     MP3_W, MP3_NF = 94.4, 14     # sink-gate mirror, four of them
-    MGX_W, MGX_NF = 136, 17      # law device
+    MGX_W, MGX_NF = 168, 21      # law device
     RG_L = 13                    # law resistor
     MGM_W, MGM_NF = 96, 12       # main-loop sense device
     MP4_W, MP4_NF = 16, 2        # main-loop load

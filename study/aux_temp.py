@@ -1,7 +1,6 @@
 """Study: the auxiliary current that cancels IM3, against temperature, beside what the bias delivers."""
 import argparse
 import csv
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,6 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from tiltproof.twotone import dbm  # noqa: E402
 from tiltproof.waveform import grid_points, read_wrdata, resample  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "study"))
+from compare import run_folder  # noqa: E402
 
 F1, F2, T0, PERIOD = 2.42e9, 2.44e9, 10e-9, 50e-9
 CORNERS = [f"{p}_{t}" for p in ("tt", "ss", "ff") for t in ("cold", "room", "hot")]
@@ -40,11 +42,7 @@ def phasors(path):
 def run_corner(corner, out, config):
     dest = out / corner
     cmd = ["signoff", "sim", config, "aux_temp", "--corner", corner, "--schematic", "--out", str(dest)]
-    r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    runs = list(dest.glob("spec/aux_temp/*/op.txt"))
-    if r.returncode != 0 or not runs:
-        raise RuntimeError(f"{corner}: {' '.join(cmd)} failed\n{r.stdout[-1500:]}\n{r.stderr[-1500:]}")
-    return runs[0].parent
+    return run_folder(cmd, dest, "aux_temp", "op.txt")
 
 
 def read_corner(folder):

@@ -49,6 +49,15 @@ def run_sim(config, bench, corner, out, extra=(), cell_dir="cells"):
     return figures
 
 
+def run_folder(cmd, out, bench, marker):
+    """Run one `signoff sim` command line; the folder of its run under out that holds marker."""
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    runs = list(Path(out).glob(f"spec/{bench}/*/{marker}"))
+    if proc.returncode != 0 or not runs:
+        raise RuntimeError(f"{shlex.join(cmd)} failed (exit {proc.returncode}):\n{proc.stdout[-1500:]}{proc.stderr[-1500:]}")
+    return runs[0].parent
+
+
 def cell_hashes(folder):
     cells = sorted(folder.glob("*.spice"))
     out = subprocess.run(["git", "hash-object", *[str(c) for c in cells]], cwd=ROOT,

@@ -1,13 +1,16 @@
-"""Records outside CI, on the Verilog-A model: output and IM3 against input power, IM3 improvement against temperature."""
+"""Records outside CI, on the Verilog-A model: output and IM3 against input power, IM3 improvement against
+temperature; the one-tone IIP3 estimate against the transistors' two-tone IIP3 at every corner and crossing."""
 import argparse
 import csv
 import datetime
+import json
 import math
 import resource
 import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,6 +24,9 @@ from compare import cell_hashes, snapshot_cells  # noqa: E402
 HERE = ROOT / "study"
 CONFIG = "study/records.toml"
 OUT = ROOT / "build" / "records"
+CROSSINGS = "study/crossings.toml"
+# the crossings' corners with this record's benches, written at the start (relative to ROOT)
+XCONFIG = Path("build/records/crossings.toml")
 CELL_DIR = Path("build/records/cells")  # relative to ROOT, as signoff reads it
 JOBS = 3                                # signoff sim runs at once; model runs share these slots
 CSV_PATH = HERE / "records.csv"
@@ -30,7 +36,8 @@ T_READ = 10e-9                          # the 50 ns window starts here
 TONE_DBM = -30.0                        # the specification's level, each tone
 MODEL_PIN = [-45 + 2.5 * k for k in range(17)]   # -45 to -5 dBm per tone
 TR_PIN = [-40, -30, -20, -10]           # transistor points, tt
-FIT_LO, FIT_HI = min(modelbench.LEVELS_DBM), max(modelbench.LEVELS_DBM)
+FIT_LO, FIT_HI = min(modelbench.LEVELS_DBM), max(modelbench.LEVELS_DBM)   # the one-tone plan
+ONETONE_DB = 2.0                        # the one-tone estimate should lie this close to the two-tone IIP3
 PART_DB = 1.0                           # model and transistor IM3 apart by more: they part
 PEAK_DB = 20 * math.log10(2)            # two equal tones peak at twice one tone's amplitude
 
@@ -50,7 +57,9 @@ FIELDS = ["record", "source", "corner", "process", "vdd_v", "temp_c", "pin_dbm",
           "im3_off_dbm", "iip3_off_dbm", "im3_improvement_db", "onetone_iip3_dbm",
           "fit_rms_on", "fit_rms_off",
           "tr_im3_improvement_tracking_db", "tr_im3_improvement_fixed_db", "tr_iip3_tracking_dbm",
-          "tr_source"]
+          "tr_source", "res_cap", "fit_top_dbm", "tr_twotone_iip3_dbm", "onetone_err_db",
+          "onetone_refusal", "runs_of"]
+TEXT_FIELDS = ("record", "source", "corner", "process", "tr_source", "res_cap", "onetone_refusal", "runs_of")
 
 
 def corners():
@@ -59,9 +68,55 @@ def corners():
             for fam, (_, proc, vdd) in FAMILIES.items() for temp, tag in TEMPS.items()]
 
 
-def run_sim(bench, corner, out, extra=()):
-    """One `signoff sim` run of the records' configuration on the copied cells."""
-    return compare.run_sim(CONFIG, bench, corner, out, extra, cell_dir=str(CELL_DIR))
+def run_sim(bench, corner, out, extra=(), config=CONFIG):
+    """One `signoff sim` run of the records' configuration (or XCONFIG) on the copied cells."""
+    return compare.run_sim(str(config), bench, corner, out, extra, cell_dir=str(CELL_DIR))
+
+
+def corner_defs(config):
+    """Corner name: (process, vdd, temp, res, cap) of a configuration file."""
+    with open(ROOT / config, "rb") as f:
+        return {c["name"]: (c["process"], c["vdd"], c["temp"], c.get("res"), c.get("cap"))
+                for c in tomllib.load(f)["corner"]}
+
+
+def write_xconfig():
+    """XCONFIG: study/crossings.toml's corners with records.toml's fit_on and twotone_level benches."""
+    with open(ROOT / CONFIG, "rb") as f:
+        benches = [b for b in tomllib.load(f)["bench"] if b["name"] in ("fit_on", "twotone_level")]
+    lines = ["# written by study/records.py: the crossings with the record's one-tone fit and two-tone run",
+             f'include = "{CROSSINGS}"']
+    for b in benches:
+        lines += ["", "[[bench]]"] + [f"{k} = {json.dumps(v)}" for k, v in b.items()]
+    (ROOT / XCONFIG).write_text("\n".join(lines) + "\n")
+
+
+def onetone_points():
+    """(point, definition, records corner or None) of the one-tone record: the limits corners, then
+    the crossings; a crossing that is a corner of records.toml is that corner's runs."""
+    mine = corner_defs(CONFIG)
+    same = {d: c for c, d in mine.items()}
+    points = [(limit, mine[c], c) for limit, c in LIMIT_CORNERS.items()]
+    points += [(x, d, same.get(d)) for x, d in corner_defs(CROSSINGS).items()]
+    return points
+
+
+def xfit_job(point):
+    """The one-tone fit alone at a crossing (aux_en high): its figures."""
+    figs = run_sim("fit_on", point, OUT / f"xfit_{point}", config=XCONFIG)
+    need(figs, "model_onetone_iip3_dbm", f"xfit {point}")
+    return figs
+
+
+def xtr_job(point):
+    """The transistors' two-tone run at -30 dBm per tone at a crossing, aux_en high: the read's levels."""
+    what = f"xtr {point}"
+    figs = run_sim("twotone_level", point, OUT / f"xtr_{point}",
+                   ["--at", f"pin_dbm={int(TONE_DBM)}", "--at", "aux=1"], config=XCONFIG)
+    lv = {"f1": need(figs, "pout_f1_dbm", what), "f2": need(figs, "pout_f2_dbm", what),
+          "im3_lo": need(figs, "im3_lo_dbm", what), "im3_hi": need(figs, "im3_hi_dbm", what)}
+    lv["fund_lo"], lv["fund_hi"] = lv["f1"], lv["f2"]
+    return lv
 
 
 def need(figures, name, what):
@@ -165,16 +220,23 @@ def simulate():
     if r.returncode != 0 or not osdi.exists():
         sys.exit(f"records: openvaf failed on model/lna.va: {r.stderr.strip()}")
 
+    write_xconfig()
+    points = onetone_points()
     first = [("fit", "on", c) for c in LIMIT_CORNERS.values()]
-    # the short transistor runs first, then the fits, the limits corners' first
+    # the short transistor runs first, then the fits, the limits corners' first, then the crossings'
     jobs = [("tr", c, int(TONE_DBM), aux) for c in PAIR_CORNERS for aux in (1, 0)]
-    jobs += [("tr", TR_CORNER, p, 1) for p in TR_PIN] + first
+    jobs += [("tr", TR_CORNER, p, 1) for p in TR_PIN]
+    jobs += [j for j in dict.fromkeys(("tr", c, int(TONE_DBM), 1) for _, _, c in points if c)
+             if j not in jobs]
+    jobs += [("xtr", x) for x, _, c in points if not c] + first
     jobs += [("fit", aux, c) for c, *_ in corners() for aux in ("on", "off")
              if ("fit", aux, c) not in first]
+    jobs += [("xfit", x) for x, _, c in points if not c]
+    kinds = {"fit": lambda j: fit_job(osdi, j[1], j[2]), "tr": lambda j: tr_job(*j[1:]),
+             "xfit": lambda j: xfit_job(j[1]), "xtr": lambda j: xtr_job(j[1])}
     results, failed = {}, []
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {j: pool.submit(fit_job, osdi, j[1], j[2]) if j[0] == "fit"
-                   else pool.submit(tr_job, *j[1:]) for j in jobs}
+        futures = {j: pool.submit(kinds[j[0]], j) for j in jobs}
         for job, fut in futures.items():
             try:
                 results[job] = fut.result()
@@ -208,6 +270,7 @@ def simulate():
             row.update(level_row(on["tone"], TONE_DBM))
             row["onetone_iip3_dbm"] = on["figs"].get("model_onetone_iip3_dbm")
             row["fit_rms_on"] = on["figs"].get("model_fit_rms")
+            row["fit_top_dbm"] = on["figs"].get("model_fit_top_dbm")
         if off:
             lv = off["tone"]
             row["im3_off_dbm"] = max(lv["im3_lo"], lv["im3_hi"])
@@ -228,7 +291,35 @@ def simulate():
             row["tr_iip3_tracking_dbm"] = min(twotone.iip3_sides(t_on, TONE_DBM))
             row["tr_source"] = "this run"
         rows.append(row)
+    rows += onetone_rows(points, results, failed)
     return rows, failed
+
+
+def onetone_rows(points, results, failed):
+    """The one-tone estimate (aux_en high), the transistors' two-tone IIP3 at -30 dBm per tone and
+    their difference at each point; where the fitter refused, its reason."""
+    rows = []
+    for point, (proc, vdd, temp, res, cap), corner in points:
+        fit_key = ("fit", "on", corner) if corner else ("xfit", point)
+        tr_key = ("tr", corner, int(TONE_DBM), 1) if corner else ("xtr", point)
+        row = {"record": "onetone", "source": "transistors", "corner": point, "process": proc,
+               "vdd_v": vdd, "temp_c": temp, "res_cap": res or "nominal", "pin_dbm": TONE_DBM,
+               "runs_of": corner or "crossings"}
+        fit = results.get(fit_key)
+        figs = fit["figs"] if fit and corner else fit
+        if figs:
+            row["onetone_iip3_dbm"] = figs.get("model_onetone_iip3_dbm")
+            row["fit_top_dbm"] = figs.get("model_fit_top_dbm")
+            row["fit_rms_on"] = figs.get("model_fit_rms")
+        elif fit_key in failed:
+            row["onetone_refusal"] = fitter_refusal(job_folder(fit_key))
+        tr = results.get(tr_key)
+        if tr:
+            row["tr_twotone_iip3_dbm"] = min(twotone.iip3_sides(tr, TONE_DBM))
+        if row.get("onetone_iip3_dbm") is not None and tr:
+            row["onetone_err_db"] = row["onetone_iip3_dbm"] - row["tr_twotone_iip3_dbm"]
+        rows.append(row)
+    return rows
 
 
 def write_csv(rows, meta, hashes, path):
@@ -261,9 +352,18 @@ def read_csv(path):
             lines.append(line)
     rows = []
     for r in csv.DictReader(lines):
-        rows.append({k: (v if k in ("record", "source", "corner", "process", "tr_source") else
-                         (float(v) if v != "" else None)) for k, v in r.items()})
+        row = dict.fromkeys(FIELDS)     # fields a record written before them lacks stay empty
+        row.update({k: (v if k in TEXT_FIELDS else (float(v) if v != "" else None))
+                    for k, v in r.items()})
+        rows.append(row)
     return rows, meta, hashes
+
+
+def fit_top(rows):
+    """The top of the fit's window at tt (its first level where the gain moved 1 %), else the plan's."""
+    tt = [r for r in rows if r["record"] == "temp" and r["corner"] == TR_CORNER
+          and r.get("fit_top_dbm") is not None]
+    return tt[0]["fit_top_dbm"] if tt else FIT_HI
 
 
 def fmt(v, spec=".2f"):
@@ -291,8 +391,9 @@ def plot_pout(rows, run, path):
         ax.plot([r["pin_dbm"] for r in t], [r["im3_dbm"] for r in t], "s", color="k", ms=5,
                 mfc="none", label="transistors tt: IM3")
     # two tones at P each peak as one tone at P + 6 dB
-    ax.axvspan(FIT_LO - PEAK_DB, FIT_HI - PEAK_DB, color="grey", alpha=0.12, lw=0)
-    ax.text(FIT_LO - PEAK_DB + 0.5, 0.97, f"peaks within the fit's\n{FIT_LO} to {FIT_HI} dBm",
+    top = fit_top(rows)
+    ax.axvspan(FIT_LO - PEAK_DB, top - PEAK_DB, color="grey", alpha=0.12, lw=0)
+    ax.text(FIT_LO - PEAK_DB + 0.5, 0.97, f"peaks within the fit's\n{FIT_LO} to {top:.0f} dBm at tt",
             transform=ax.get_xaxis_transform(), fontsize=7, va="top", color="0.35")
     tops = [r["pout_f2_dbm"] for r in t] or [0.0]
     ax.set_ylim(top=max(tops) + 15)
@@ -366,8 +467,9 @@ def parting_text(rows, pts):
     """Sentences on where the tt model and the transistor points agree and where they part."""
     if not pts:
         return ["No transistor point finished, so model and transistors are not compared here."]
-    inside = [p for p in pts if p[0]["pin_dbm"] <= FIT_HI - PEAK_DB]
-    above = [p for p in pts if p[0]["pin_dbm"] > FIT_HI - PEAK_DB]
+    top = fit_top(rows)
+    inside = [p for p in pts if p[0]["pin_dbm"] <= top - PEAK_DB]
+    above = [p for p in pts if p[0]["pin_dbm"] > top - PEAK_DB]
     out = []
     if inside:
         out.append("Where the tones' peaks stay inside the fitted range, the model's output is within "
@@ -396,21 +498,81 @@ def parting_text(rows, pts):
     return out
 
 
+def job_folder(job):
+    """A job's run folder under build/records."""
+    kind, *args = (str(a) for a in job)
+    if kind == "fit":
+        return OUT / f"fit_{args[0]}_{args[1]}"
+    if kind == "tr":
+        return OUT / f"tr_{args[0]}_{int(args[1]):+d}_aux{args[2]}"
+    return OUT / f"{kind}_{args[0]}"
+
+
+def run_error(folder):
+    """The last error its command or post script left in a run folder, without the file's path."""
+    why = ""
+    for log in sorted(folder.rglob("command.log")) + sorted(folder.rglob("post.log")):
+        for line in log.read_text().splitlines():
+            if "error:" in line:
+                why = line.split("error:", 1)[1].strip()
+                why = why.split(": ", 1)[1] if why.startswith("/") else why
+    return why
+
+
+def fitter_refusal(folder):
+    """The one-tone fitter's reason where it refused the sweep, else where the run failed."""
+    for log in sorted(folder.rglob("command.log")):
+        for line in log.read_text().splitlines():
+            if line.startswith("modelbench: error:") and "onetone_sweep.txt: " in line:
+                return "refused: " + line.split("onetone_sweep.txt: ", 1)[1].strip()
+    why = run_error(folder)
+    return f"not run: {why}" if why else "not run"
+
+
 def not_run_reasons(not_run):
     """Each run that failed, with the error its command left in its folder under build/records (if there)."""
     out = []
     for job in filter(None, (j.strip() for j in not_run.split(";"))):
-        words = job.split()
-        folder = OUT / (f"fit_{words[1]}_{words[2]}" if words[0] == "fit"
-                        else f"tr_{words[1]}_{int(words[2]):+d}_aux{words[3]}")
-        why = ""
-        for log in sorted(folder.rglob("command.log")) + sorted(folder.rglob("post.log")):
-            for line in log.read_text().splitlines():
-                if "error:" in line:
-                    why = line.split("error:", 1)[1].strip()
-                    why = why.split(": ", 1)[1] if why.startswith("/") else why
+        why = run_error(job_folder(job.split()))
         out.append(f"{job} ({why})" if why else job)
     return out
+
+
+def onetone_md(rows):
+    """The one-tone record's section: estimate against the transistors' two-tone IIP3 at each point."""
+    pts = [r for r in rows if r["record"] == "onetone"]
+    L = ["## One-tone IIP3 estimate against the transistors' two-tone IIP3", ""]
+    if not pts:
+        return L + ["This record has no one-tone rows.", ""]
+    L += ["What a production tester would estimate from one tone (`model_onetone_iip3_dbm` of",
+          "`tiltproof.modelbench --fit-only`, aux_en high, K1 to K9 over the fit's window), against the",
+          "transistors' own two-tone run at -30 dBm per tone (`study/records_twotone.sp`, worse side), at the",
+          "locked corners and the crossings of `study/crossings.toml`. A point that is a corner of this record",
+          "shares that corner's runs (runs of); the crossings' other points run on their own. The window ends",
+          f"at the first one-tone level where the gain has moved {100 * onetone.FIT_CHANGE:g} %; where the fitter refused the",
+          "sweep, the row gives its reason.",
+          "",
+          "| point | process, supply, temp, res and cap | window top (dBm) | one-tone estimate (dBm) | two-tone, transistors (dBm) | estimate less two-tone (dB) | runs of |",
+          "|---|---|---|---|---|---|---|"]
+    for r in pts:
+        est = (fmt(r["onetone_iip3_dbm"]) if r.get("onetone_iip3_dbm") is not None
+               else r.get("onetone_refusal") or "not run")
+        L.append(f"| {r['corner']} | {r['process']}, {r['vdd_v']:g} V, {r['temp_c']:.0f} C, {r['res_cap']} | "
+                 f"{fmt(r.get('fit_top_dbm'), '.0f')} | {est} | {fmt(r.get('tr_twotone_iip3_dbm'))} | "
+                 f"{fmt(r.get('onetone_err_db'), '+.2f')} | {r['runs_of']} |")
+    err = [r for r in pts if r.get("onetone_err_db") is not None]
+    L.append("")
+    if err:
+        worst = max(err, key=lambda r: abs(r["onetone_err_db"]))
+        off = [r["corner"] for r in err if abs(r["onetone_err_db"]) > ONETONE_DB]
+        L.append(f"Where both exist, the estimate is within {abs(worst['onetone_err_db']):.2f} dB of the two-tone IIP3 "
+                 f"(worst {worst['corner']}, {worst['onetone_err_db']:+.2f} dB)"
+                 + (f"; more than {ONETONE_DB:g} dB off at {', '.join(off)}." if off else
+                    f", inside the {ONETONE_DB:g} dB it is held to."))
+    missing = [r["corner"] for r in pts if r.get("onetone_err_db") is None]
+    if missing:
+        L.append(f"No difference at {', '.join(missing)}: a run there was refused or did not finish.")
+    return L + [""]
 
 
 def write_md(rows, meta, hashes, path):
@@ -419,6 +581,7 @@ def write_md(rows, meta, hashes, path):
     now = dict(cell_hashes(ROOT / "cells"))
     changed = [n for n, h in hashes if now.get(n) != h]
     pts = parting(rows)
+    top = fit_top(rows)
     L = [
         "# Records on the model: output and IM3 against input power, IM3 improvement against temperature",
         "",
@@ -434,11 +597,16 @@ def write_md(rows, meta, hashes, path):
         "",
         "## Output and IM3 against input power",
         "",
-        f"The fit spans the one-tone levels of `modelbench.LEVELS_DBM`, {FIT_LO} to {FIT_HI} dBm. Outside that",
-        "range the model's lines are the fifth-order polynomial extrapolated, not a fit: above",
-        f"{FIT_HI} dBm the module has no order above K5 and nothing that limits its output. Two equal",
+        f"The one-tone plan runs `modelbench.LEVELS_DBM`, {FIT_LO} to {FIT_HI} dBm, and goes on in "
+        f"{modelbench.STEP_DB:g} dB steps up to",
+        f"{modelbench.TOP_DBM:g} dBm while the gain has moved less than {100 * onetone.FIT_CHANGE:g} %; "
+        "the ninth-order fit takes the levels up",
+        f"to the first where it has moved {100 * onetone.FIT_CHANGE:g} %, {FIT_LO} to {top:.0f} dBm at tt. "
+        "Outside that range the model's lines",
+        "are the polynomial extrapolated, not a fit: the module holds the fit's K1, K3 and K5 (not K7, K9)",
+        "and nothing that limits its output. Two equal",
         "tones peak at twice the amplitude of one, so a two-tone level of P per tone drives the polynomial",
-        f"as far as one tone at P + 6 dB: the fit covers two-tone levels up to about {FIT_HI - PEAK_DB:.0f} dBm per tone.",
+        f"as far as one tone at P + 6 dB: the fit covers two-tone levels up to about {top - PEAK_DB:.0f} dBm per tone at tt.",
         "lna_core, ds_out and ds_bias are extracted from `build/gds/` as drawn when the record ran.",
         "The transistor points are the LNA's own two-tone run at tt (`study/records_twotone.sp`, the",
         "tones set by `--at pin_dbm=P`). The model at each limits corner is fitted at that corner.",
@@ -493,10 +661,11 @@ def write_md(rows, meta, hashes, path):
                  f"{low['tr_im3_improvement_tracking_db']:.1f} dB, with {fmt(low['tr_iip3_tracking_dbm'], '.1f')} dBm IIP3"
                  + ("; the locked corners tt, ss_cold and ff_hot do not hold that point." 
                     if low["corner"] not in LIMIT_CORNERS.values() else "."))
-    L += ["", "![records_temp](records_temp.png)", "",
-          "## What does not hold",
+    L += ["", "![records_temp](records_temp.png)", ""]
+    L += onetone_md(rows)
+    L += ["## What does not hold",
           "",
-          f"- Above about {FIT_HI - PEAK_DB:.0f} dBm per tone the two tones' peaks leave the fitted range and the",
+          f"- Above about {top - PEAK_DB:.0f} dBm per tone the two tones' peaks leave the fitted range and the",
           "  model's lines are the polynomial extrapolated; the transistor points show how far that carries.",
           "- The module has no temperature, supply or process of its own: every point is a fit of its own.",
           "  It holds only at the point it was fitted at, at the trim code 100 and near 2.44 GHz (one",
@@ -511,11 +680,11 @@ def write_md(rows, meta, hashes, path):
         L.append("  (`study/compare.md` has its cell hashes, the same as here).")
     L += ["- The transistors' level sweep is at tt only; at the other points they ran at -30 dBm alone."]
     for why in not_run_reasons(meta["not_run"]):
-        if "K3 is not determined" in why:
+        if why.startswith("fit ") and "K3 is not determined" in why:
             corner = why.split()[2]
-            L += [f"- No model at {corner} with aux_en {why.split()[1]}: over {FIT_LO} to {FIT_HI} dBm the one-tone gain moves",
-                  "  less than the fitter's 0.05 dB bound, so K3 is not determined there; a fit at that point",
-                  f"  needs one-tone levels above {FIT_HI} dBm."]
+            L += [f"- No model at {corner} with aux_en {why.split()[1]}: up to {modelbench.TOP_DBM:g} dBm, the top of the",
+                  f"  one-tone plan, the gain moves less than the fitter's {onetone.MIN_CHANGE_DB} dB bound, so K3 is not",
+                  "  determined there."]
             tr = [r for r in temp_rows if r["corner"] == corner and r["tr_iip3_tracking_dbm"] is not None]
             if tr:
                 L += [f"  The transistors' own pair there gives {tr[0]['tr_im3_improvement_tracking_db']:.1f} dB of improvement and "

@@ -34,11 +34,17 @@ def db(x):
     return 20 * np.log10(x)
 
 
-def iip3_truth(k1, k3, k5, tone_dbm=-30.0):
+def output9(a, k1, k3, k5, k7, k9):
+    """Fundamental phasor of the odd polynomial up to the ninth order."""
+    return output(a, k1, k3, k5) + a * (35 / 64 * k7 * a ** 6 + 63 / 128 * k9 * a ** 8)
+
+
+def iip3_truth(k1, k3, k5, tone_dbm=-30.0, k7=0.0, k9=0.0):
     """The two-tone intercept from the true coefficients, written out apart from the module."""
     at = np.sqrt(2 * 50 * 1e-3 * 10 ** (tone_dbm / 10))
-    fund = k1 * at + 9 / 4 * k3 * at ** 3 + 25 / 4 * k5 * at ** 5
-    im3 = 3 / 4 * k3 * at ** 3 + 25 / 8 * k5 * at ** 5
+    fund = (k1 * at + 9 / 4 * k3 * at ** 3 + 25 / 4 * k5 * at ** 5 + 1225 / 64 * k7 * at ** 7
+            + 3969 / 64 * k9 * at ** 9)
+    im3 = 3 / 4 * k3 * at ** 3 + 25 / 8 * k5 * at ** 5 + 735 / 64 * k7 * at ** 7 + 1323 / 32 * k9 * at ** 9
     return tone_dbm + (db(abs(fund)) - db(abs(im3))) / 2
 
 
@@ -129,7 +135,7 @@ def test_k3_in_quadrature_with_k1(tmp_path):
 
 @pytest.mark.parametrize("case, what", [
     ("onetone_truncated.txt", "line 13: 2 fields, a row holds 3"),
-    ("onetone_four_levels.txt", "4 levels, the fit needs at least 5"),
+    ("onetone_four_levels.txt", "4 levels, the fit needs at least 7"),
     ("onetone_garbled.txt", "line 8, re_v: non-numeric field '-5.3243O740e-02'"),
     ("onetone_nan.txt", "line 10, im_v: nan (NaN or inf)"),
     ("onetone_unordered.txt", "line 8: levels out of order"),
@@ -150,10 +156,12 @@ def test_faulty_sweep_files_fail_with_the_fault_named(capsys, case, what):
     ("1e-3 4e-3 0\n2e-3 8e-3 0\n", "line 1: header '1e-3 4e-3 0', expected 'a_v re_v im_v'"),
     ("a_v im_v re_v\n", "header 'a_v im_v re_v'"),
     ("a_v re_v im_v\n1e-3 4e-3 0 0\n", "line 2: 4 fields"),
-    ("a_v re_v im_v\n0 0 0\n1e-3 4e-3 0\n2e-3 8e-3 0\n3e-3 1.2e-2 0\n4e-3 1.6e-2 0\n",
-     "line 2: amplitude 0 V, it must be above zero"),
-    ("a_v re_v im_v\n1e-3 4e-3 0\n2e-3 8e-3 0\n3e-3 0 0\n4e-3 1.6e-2 0\n5e-3 2e-2 0\n",
-     "line 4: output exactly zero"),
+    ("a_v re_v im_v\n0 0 0\n1e-3 4e-3 0\n2e-3 8e-3 0\n3e-3 1.2e-2 0\n4e-3 1.6e-2 0\n5e-3 2e-2 0\n"
+     "6e-3 2.4e-2 0\n", "line 2: amplitude 0 V, it must be above zero"),
+    ("a_v re_v im_v\n1e-3 4e-3 0\n2e-3 8e-3 0\n3e-3 0 0\n4e-3 1.6e-2 0\n5e-3 2e-2 0\n6e-3 2.4e-2 0\n"
+     "7e-3 2.8e-2 0\n", "line 4: output exactly zero"),
+    ("a_v re_v im_v\n1e-3 4e-3 0\n2e-3 8e-3 0\n3e-3 1.2e-2 0\n4e-3 1.6e-2 0\n5e-3 2e-2 0\n6e-3 2.4e-2 0\n",
+     "6 levels, the fit needs at least 7"),
 ])
 def test_faulty_sweep_text(tmp_path, text, what):
     path = tmp_path / "bad.txt"
@@ -183,6 +191,80 @@ def test_small_signal_sweep_is_refused(tmp_path, capsys):
     assert db(onetone.a_ip3(f.k1, f.k3) / A_IP3) == pytest.approx(0.0, abs=0.1)
 
 
+def test_k7_and_k9_recovered(tmp_path):
+    # a knee: K7 and K9 bend the expansive gain down above 60 mV
+    k1, k3, k5 = CURVES["expansive"]
+    k7, k9 = -2e4 * K1, -1e6 * K1
+    y = output9(LEVELS, k1, k3, k5, k7, k9)
+    f = onetone.fit(LEVELS, y)
+    assert f.rms < 1e-6
+    assert complex(f.k3) == pytest.approx(k3, rel=1e-4)
+    assert complex(f.k5) == pytest.approx(k5, rel=1e-3)
+    assert complex(f.k7) == pytest.approx(k7, rel=1e-3)
+    assert complex(f.k9) == pytest.approx(k9, rel=1e-3)
+    truth = iip3_truth(k1, k3, k5, -30.0, k7, k9)
+    assert onetone.iip3_dbm(f.k1, f.k3, f.k5, -30.0, f.k7, f.k9) == pytest.approx(truth, abs=0.01)
+    # at -10 dBm a tone reaches 100 mV, where K7 and K9 move the two-tone intercept
+    loud = iip3_truth(k1, k3, k5, -10.0, k7, k9)
+    assert abs(loud - iip3_truth(k1, k3, k5, -10.0)) > 0.5
+    assert onetone.iip3_dbm(f.k1, f.k3, f.k5, -10.0, f.k7, f.k9) == pytest.approx(loud, abs=0.01)
+    fig = figures(write_sweep(tmp_path, LEVELS, y))
+    assert complex(fig["k9_re"], fig["k9_im"]) == pytest.approx(k9, rel=1e-2)
+    assert fig["iip3_dbm"] == pytest.approx(truth, abs=0.01)
+
+
+def test_window_ends_at_the_first_level_that_moved_enough():
+    k1, k3, k5 = CURVES["compressive"]
+    y = output(LEVELS, k1, k3, k5)
+    change = onetone.gain_change(LEVELS, y)
+    n = onetone.window(LEVELS, y)
+    assert n < LEVELS.size
+    assert change[n - 1] >= onetone.FIT_CHANGE > change[:n - 1].max()
+    f, taken = onetone.fit_window(LEVELS, y)
+    assert taken == n and f == onetone.fit(LEVELS[:n], y[:n])
+    # a sweep that never moves that far is taken whole
+    assert onetone.window(LEVELS[:n - 1], y[:n - 1]) == n - 1
+    # one that moves that far at once still gives the fit MIN_LEVELS levels
+    steep = output(LEVELS, k1, k3 * 4000, k5 * 4000 ** 2)
+    assert onetone.gain_change(LEVELS, steep)[1] > onetone.FIT_CHANGE
+    assert onetone.window(LEVELS, steep) == onetone.MIN_LEVELS
+
+
+def test_command_line_fits_the_window(tmp_path):
+    k1, k3, k5 = CURVES["compressive"]
+    y = output(LEVELS, k1, k3, k5)
+    n = onetone.window(LEVELS, y)
+    fig = figures(write_sweep(tmp_path, LEVELS, y))
+    assert fig["fit_levels"] == n
+    assert fig["fit_top_dbm"] == pytest.approx(onetone.dbm(LEVELS[n - 1]), abs=1e-3)
+
+
+# the transistors at ff, 1.98 V, -40 C, res and cap low: the gain rises by 0.19 % up to -22 dBm,
+# then falls by 1.4 % at -17 dBm and 34 % at -9 dBm; their two-tone IIP3 is +4.34 dBm
+FF_M40 = CASES / "onetone_ff_m40.txt"
+FF_M40_TWO_TONE_DBM = 4.34
+
+
+def test_transistor_sweep_meets_the_two_tone_iip3():
+    a, y = onetone.read_sweep(FF_M40)
+    f, n = onetone.fit_window(a, y, FF_M40)
+    assert onetone.dbm(a[n - 1]) == pytest.approx(-17.0, abs=0.01)
+    est = onetone.iip3_dbm(f.k1, f.k3, f.k5, -30.0, f.k7, f.k9)
+    assert est == pytest.approx(FF_M40_TWO_TONE_DBM, abs=0.5)
+    # over the whole sweep, past the knee, the polynomial no longer holds
+    whole = onetone.fit(a, y, FF_M40)
+    assert abs(onetone.iip3_dbm(whole.k1, whole.k3, whole.k5, -30.0, whole.k7, whole.k9)
+               - FF_M40_TWO_TONE_DBM) > 2
+
+
+def test_transistor_sweep_refused_below_its_knee():
+    # up to -19 dBm the gain moves 0.19 % at most: refused, window or not
+    a, y = onetone.read_sweep(FF_M40)
+    low = np.array([onetone.dbm(v) <= -19 + 1e-6 for v in a])
+    with pytest.raises(OnetoneError, match="stays small-signal and K3 is not determined"):
+        onetone.fit_window(a[low], y[low])
+
+
 def test_functions_for_other_code():
     assert onetone.amplitude(-30.0) == pytest.approx(0.01)
     assert onetone.dbm(0.01) == pytest.approx(-30.0)
@@ -206,8 +288,9 @@ def test_command_line(tmp_path):
                          capture_output=True, text=True, cwd=ROOT, env=env)
     assert run.returncode == 0, run.stderr
     names = [ln.split(" = ")[0] for ln in run.stdout.splitlines()]
-    assert names == ["k1_re", "k1_im", "k3_re", "k3_im", "k5_re", "k5_im", "k1_db", "a_ip3_v",
-                     "iip3_cubic_dbm", "iip3_dbm", "fit_rms"]
+    assert names == ["k1_re", "k1_im", "k3_re", "k3_im", "k5_re", "k5_im", "k7_re", "k7_im", "k9_re",
+                     "k9_im", "k1_db", "a_ip3_v", "iip3_cubic_dbm", "iip3_dbm", "fit_rms", "fit_levels",
+                     "fit_top_dbm"]
     # the tone level moves the two-tone intercept only
     base, low = figures(path), figures(path, ["--tone-dbm", "-40"])
     assert low["iip3_cubic_dbm"] == base["iip3_cubic_dbm"]

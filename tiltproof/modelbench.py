@@ -12,9 +12,14 @@ from tiltproof import onetone, twotone, waveform
 from tiltproof.runs import BenchError, finish, print_figures, printed, run, start
 
 F0 = 2.44e9                   # one-tone frequency, Hz
-# available power of the tone, up to where the gain has fallen about 0.1 dB: above it the higher
-# orders that a fifth-order fit cannot follow pull K3 (doc/failures.md, the one-tone level range)
+# available power of the tone: the plan, run in one deck. The fit's window ends at the first level
+# where the gain has moved onetone.FIT_CHANGE (1 %, 0.09 dB), well under the knee that pulls K3; a
+# part still short of it at the plan's top gets further levels, STEP_DB apart and one run each, up
+# to TOP_DBM. A part that has moved less than onetone.MIN_CHANGE even there is refused
+# (doc/failures.md: one-tone fit past the knee)
 LEVELS_DBM = [-36, -33, -30, -27, -24, -22, -20, -19, -18, -17]
+STEP_DB = 1.0
+TOP_DBM = -13.0               # the cap: a cubic part short of 0.05 dB here has IIP3 above +9 dBm
 T0 = 6e-9                     # tank and couplings settled; the 40 ns gate filters barely moved
 PERIODS = 10                  # whole periods of F0 in the one-tone window
 TONE_DBM = -30.0              # the specification's two-tone level, each tone
@@ -52,13 +57,14 @@ def transistor_deck(env, body, control):
         ".control", "set num_threads=1", control, ".endc", ".end", ""])
 
 
-def onetone_deck(env):
-    """One tone at each level, one transient each; v(s2) is the source's EMF."""
-    body = (f"* one tone at 2.44 GHz, {LEVELS_DBM[0]} to {LEVELS_DBM[-1]} dBm\n"
+def onetone_deck(env, levels, first=0):
+    """One tone at each level, one transient each, into onetone_NN.txt from NN = first on; v(s2) is
+    the source's EMF."""
+    body = (f"* one tone at 2.44 GHz, {levels[0]:g} to {levels[-1]:g} dBm\n"
             f"Vtone s2 0 dc 0 sin(0 1m {F0})\nRsrc s2 rf_in 50\nRload rf_out 0 50 noisy=0")
     stop = T0 + PERIODS / F0 + 0.2e-9
     lines = [TIGHT, "save v(s2) v(rf_in) v(rf_out)", "set wr_vecnames"]
-    for k, p in enumerate(LEVELS_DBM):
+    for k, p in enumerate(levels, first):
         emf = 2 * onetone.amplitude(p)
         lines += [f"alter @vtone[sin] = [ 0 {emf:.6e} {F0} ]",
                   f"tran 4p {stop:.4e} 0 4p",
@@ -106,10 +112,30 @@ def phasor(t, v, f, t0, periods):
     return 2.0 * np.mean(x * np.exp(-2j * np.pi * f * grid))
 
 
-def sweep(cwd):
+def next_level(levels, change):
+    """The level to run next, or None: STEP_DB above the last while the gain has moved less than
+    onetone.FIT_CHANGE at every level run, up to TOP_DBM."""
+    if max(change) >= onetone.FIT_CHANGE:
+        return None
+    level = levels[-1] + STEP_DB
+    return level if level <= TOP_DBM else None
+
+
+def extend(levels, rows, measure):
+    """The plan's further levels: while next_level gives one, it is appended to `levels` and
+    measured; measure(level, k) runs level k and returns the (A, Y) rows of every level so far."""
+    level = next_level(levels, gain_change(rows))
+    while level is not None:
+        levels.append(level)
+        rows = measure(level, len(levels) - 1)
+        level = next_level(levels, gain_change(rows))
+    return rows
+
+
+def sweep(cwd, levels):
     """Incident amplitude A, output phasor Y (phase against the incident wave) and Zin."""
     rows, zin = [], None
-    for k, p in enumerate(LEVELS_DBM):
+    for k, p in enumerate(levels):
         path = os.path.join(cwd, f"onetone_{k:02d}.txt")
         rec = waveform.read_wrdata(path)
         t = rec.time
@@ -124,6 +150,12 @@ def sweep(cwd):
     return rows, zin
 
 
+def gain_change(rows):
+    """onetone.gain_change of the (A, Y) rows of sweep()."""
+    a, y = zip(*rows)
+    return onetone.gain_change(np.array(a), np.array(y))
+
+
 def write_sweep(rows, path):
     with open(path, "w") as f:
         f.write("# one-tone sweep of the transistors at 2.44 GHz, written by tiltproof.modelbench\n")
@@ -133,7 +165,8 @@ def write_sweep(rows, path):
 
 
 def model_params(fit, rin, nf_db):
-    """Module parameters: x = v(rf_in) is A 2 rin/(rin + 50), so each K_n is scaled back by its power."""
+    """Module parameters: x = v(rf_in) is A 2 rin/(rin + 50), so each K_n is scaled back by its power.
+    The module is fifth-order: the fit's K7 and K9 are left out."""
     s = (rin + R0) / (2.0 * rin)
     p = {}
     for name, k, n in (("k1", fit.k1, 1), ("k3", fit.k3, 3), ("k5", fit.k5, 5)):
@@ -160,35 +193,47 @@ def main(argv=None):
     if args.aux == "off":
         env["AUX_EN"] = "0"
 
-    # transistors: one-tone sweep and two-tone run side by side, then .noise
-    p1 = start(onetone_deck(env), "onetone", cwd)
-    if args.fit_only:
-        finish(p1, "onetone", cwd)
-    else:
+    # transistors: the one-tone plan and the two-tone run side by side, then the plan's further
+    # levels one at a time while the gain has not moved enough, then .noise
+    levels = list(LEVELS_DBM)
+    p1 = start(onetone_deck(env, levels), "onetone", cwd)
+    if not args.fit_only:
         p2 = start(transistor_deck(env, twotone_body(""),
                                    TWOTONE_CONTROL.format(name="tr_twotone.txt")), "tr_twotone", cwd)
-        finish(p1, "onetone", cwd)
+    finish(p1, "onetone", cwd)
+    rows, zin = sweep(cwd, levels)
+
+    def measure(level, k):
+        run(onetone_deck(env, [level], k), f"onetone_{k:02d}", cwd)
+        return sweep(cwd, levels)[0]
+
+    rows = extend(levels, rows, measure)
+    if not args.fit_only:
         finish(p2, "tr_twotone", cwd)
         tr_nf = printed(run(noise_deck(env), "noise", cwd), "noise", "nf_db")
 
-    # fit, and the module's parameters
-    rows, zin = sweep(cwd)
+    # fit over the window, and the module's parameters
     sweep_path = os.path.join(cwd, "onetone_sweep.txt")
     write_sweep(rows, sweep_path)
     a, y = onetone.read_sweep(sweep_path)
-    fit = onetone.fit(a, y, sweep_path)
+    fit, n = onetone.fit_window(a, y, sweep_path)
     rin = zin.real
     fig = onetone.figures(fit, TONE_DBM)
     params = model_params(fit, rin, None if args.fit_only else tr_nf)
     with open(os.path.join(cwd, "model_params.txt"), "w") as f:
         f.write("# lna_ds parameters fitted by tiltproof.modelbench"
                 + (" (--fit-only: no nf_db, the module's noiseless default)\n" if args.fit_only else "\n"))
+        f.write(f"# fitted over {n} levels, {levels[0]:g} to {levels[n - 1]:g} dBm; not in the module: "
+                f"k7 = {fit.k7:.10g}, k9 = {fit.k9:.10g}\n")
         f.writelines(f"{k} = {v:.10g}\n" for k, v in params.items())
+    window = {"model_fit_levels": n, "model_fit_top_dbm": levels[n - 1], "model_sweep_top_dbm": levels[-1]}
     if args.fit_only:
         out = {"model_k1_re": fit.k1.real, "model_k1_im": fit.k1.imag, "model_k1_db": fig["k1_db"],
                "model_k3_re": fit.k3.real, "model_k3_im": fit.k3.imag,
                "model_k5_re": fit.k5.real, "model_k5_im": fit.k5.imag,
-               "model_fit_rms": fit.rms, "model_rin_ohm": rin,
+               "model_k7_re": fit.k7.real, "model_k7_im": fit.k7.imag,
+               "model_k9_re": fit.k9.real, "model_k9_im": fit.k9.imag,
+               "model_fit_rms": fit.rms, "model_rin_ohm": rin, **window,
                "model_onetone_iip3_dbm": fig["iip3_dbm"]}
         print_figures(out)
         return 0
@@ -220,7 +265,9 @@ def main(argv=None):
         "model_k1_re": fit.k1.real, "model_k1_im": fit.k1.imag, "model_k1_db": fig["k1_db"],
         "model_k3_re": fit.k3.real, "model_k3_im": fit.k3.imag,
         "model_k5_re": fit.k5.real, "model_k5_im": fit.k5.imag,
-        "model_fit_rms": fit.rms, "model_rin_ohm": rin,
+        "model_k7_re": fit.k7.real, "model_k7_im": fit.k7.imag,
+        "model_k9_re": fit.k9.real, "model_k9_im": fit.k9.imag,
+        "model_fit_rms": fit.rms, "model_rin_ohm": rin, **window,
         "model_onetone_iip3_cubic_dbm": fig["iip3_cubic_dbm"],
         "model_onetone_iip3_dbm": fig["iip3_dbm"],
         "model_iip3_dbm": mo["iip3_dbm"], "model_gain_db": mo["gain_db"],

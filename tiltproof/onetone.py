@@ -1,20 +1,27 @@
-"""One-tone fit: complex K1, K3, K5 and the IIP3 from a sweep of one tone at 2.44 GHz.
+"""One-tone fit: complex K1 to K9 and the IIP3 from a sweep of one tone at 2.44 GHz.
 
 A is the amplitude of the incident wave at rf_in (half the 50 ohm source's EMF;
 a tone of available power P has A = sqrt(2 * 50 ohm * P)), and Y the phasor of
 the fundamental of v(rf_out) across the 50 ohm load, v = Re{Y exp(jwt)}.  The
-gain G = Y/A of an odd polynomial up to the fifth order is
+gain G = Y/A of an odd polynomial up to the ninth order is
 
-    G(A) = K1 + (3/4) K3 A^2 + (5/8) K5 A^4        K1, K3, K5 complex
+    G(A) = K1 + (3/4) K3 A^2 + (5/8) K5 A^4 + (35/64) K7 A^6 + (63/128) K9 A^8
 
-which is linear in A^2: the fit is least squares on the complex G, real and
-imaginary parts together, so a K3 in quadrature with K1 is found as well as one
-in phase.
+with K1 .. K9 complex, which is linear in A^2: the fit is least squares on the
+complex G, real and imaginary parts together, so a K3 in quadrature with K1 is
+found as well as one in phase.  K7 and K9 take up the onset of the knee at the
+window's top, which a fifth-order fit folds into K3 and K5.
+
+The window: the fit takes the levels up to the first at which |G/G(first) - 1|
+reaches FIT_CHANGE (all of them if none does), and refuses it if the gain has
+moved by less than MIN_CHANGE there.  It follows the part: a part that compresses
+early gets a shorter window, one that hardly moves needs levels higher up.
 
     A_IP3          (2/sqrt(3)) sqrt(|K1/K3|)                        cubic only
     iip3_dbm       two tones of amplitude A each (the tone level):
-                   F   = K1 A + (9/4) K3 A^3 + (25/4) K5 A^5
-                   IM3 = (3/4) K3 A^3 + (25/8) K5 A^5
+                   F   = K1 A + (9/4) K3 A^3 + (25/4) K5 A^5 + (1225/64) K7 A^7
+                         + (3969/64) K9 A^9
+                   IM3 = (3/4) K3 A^3 + (25/8) K5 A^5 + (735/64) K7 A^7 + (1323/32) K9 A^9
                    P_IIP3 = P_tone + (20 log10|F| - 20 log10|IM3|) / 2
 
 Input file: a header line `a_v re_v im_v`, then one row per level (A in volts,
@@ -33,12 +40,16 @@ import numpy as np
 
 R_SOURCE = 50.0               # ohm, the port A and the dBm figures refer to
 HEADER = ["a_v", "re_v", "im_v"]
-MIN_LEVELS = 5                # three complex coefficients, and two levels to spare
+MIN_LEVELS = 7                # five complex coefficients, and two levels to spare
 MIN_CHANGE_DB = 0.05          # least gain change across the sweep that still determines K3
 # the same bound on the complex change |G/G(Amin) - 1|: 0.58 %, i.e. 0.05 dB or 0.33 degrees
 MIN_CHANGE = 10 ** (MIN_CHANGE_DB / 20) - 1
+# the window's top: the first level where the gain has moved 1 % (0.09 dB). On the transistors the
+# ninth-order fit held within 1 dB of the two-tone IIP3 with its top anywhere from 0.1 to 3 %
+# (doc/failures.md, one-tone fit past the knee)
+FIT_CHANGE = 0.01
 
-Fit = namedtuple("Fit", "k1 k3 k5 rms")
+Fit = namedtuple("Fit", "k1 k3 k5 k7 k9 rms")
 
 
 class OnetoneError(Exception):
@@ -124,33 +135,60 @@ def check_sweep(a, y, path="one-tone fit", lines=None):
     dead = np.flatnonzero(y == 0)
     if dead.size:
         raise OnetoneError(path, f"{where(dead[0])}: output exactly zero")
-    g = y / a
-    change = np.max(np.abs(g / g[0] - 1))
+    change = np.max(gain_change(a, y))
     if change < MIN_CHANGE:
         raise OnetoneError(
             path,
-            f"gain changes by {100 * change:.3g} % across the sweep, below {100 * MIN_CHANGE:.2g} % "
-            f"({MIN_CHANGE_DB} dB): the sweep stays small-signal and K3 is not determined")
+            f"gain changes by {100 * change:.3g} % across the sweep up to {dbm(a[-1]):.3g} dBm, "
+            f"below {100 * MIN_CHANGE:.2g} % ({MIN_CHANGE_DB} dB): "
+            "the sweep stays small-signal and K3 is not determined")
+
+
+def gain_change(a, y):
+    """|G/G(first) - 1| at each level: the complex change of the gain from the lowest level."""
+    g = np.asarray(y) / np.asarray(a)
+    return np.abs(g / g[0] - 1)
+
+
+def window(a, y):
+    """How many levels, from the lowest, the fit takes: up to the first where the gain has moved by
+    FIT_CHANGE, and at least MIN_LEVELS; all of them if the gain never moves that far."""
+    reached = np.flatnonzero(gain_change(a, y) >= FIT_CHANGE)
+    if not reached.size:
+        return len(a)
+    return min(len(a), max(int(reached[0]) + 1, MIN_LEVELS))
 
 
 def fit(a, y, path="one-tone fit"):
-    """Least-squares K1, K3, K5 of G = Y/A; rms is the relative misfit of G over the levels."""
+    """Least-squares K1 to K9 of G = Y/A over every level given; rms is the relative misfit of G."""
     a = np.asarray(a, dtype=float)
     y = np.asarray(y, dtype=complex)
     check_sweep(a, y, path)
     g = y / a
     x = a ** 2
     xs = x / x[-1]                                   # scaled powers keep the columns comparable
-    basis = np.column_stack([np.ones_like(xs), xs, xs ** 2])
+    basis = np.column_stack([np.ones_like(xs), xs, xs ** 2, xs ** 3, xs ** 4])
     # each level weighted by 1/|G|: every level's relative gain error counts the same
     w = 1.0 / np.abs(g)
     c, *_ = np.linalg.lstsq(basis * w[:, None], g * w, rcond=None)
     k1 = c[0]
-    k3 = c[1] / x[-1] / 0.75
-    k5 = c[2] / x[-1] ** 2 / 0.625
+    k3 = c[1] / x[-1] / (3 / 4)
+    k5 = c[2] / x[-1] ** 2 / (5 / 8)
+    k7 = c[3] / x[-1] ** 3 / (35 / 64)
+    k9 = c[4] / x[-1] ** 4 / (63 / 128)
     rel = (basis @ c - g) / g
     rms = float(np.sqrt(np.mean(np.abs(rel) ** 2)))
-    return Fit(complex(k1), complex(k3), complex(k5), rms)
+    return Fit(complex(k1), complex(k3), complex(k5), complex(k7), complex(k9), rms)
+
+
+def fit_window(a, y, path="one-tone fit"):
+    """The fit over the window of a sweep, and the number of levels it took; the whole sweep is
+    checked first, so a sweep refused as small-signal is one that never moves MIN_CHANGE."""
+    a = np.asarray(a, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    check_sweep(a, y, path)
+    n = window(a, y)
+    return fit(a[:n], y[:n], path), n
 
 
 def a_ip3(k1, k3):
@@ -165,11 +203,12 @@ def iip3_cubic_dbm(k1, k3):
     return dbm(a_ip3(k1, k3))
 
 
-def iip3_dbm(k1, k3, k5, tone_dbm=-30.0):
-    """IIP3 extrapolated from two tones at `tone_dbm` each, with K5, dBm."""
+def iip3_dbm(k1, k3, k5, tone_dbm=-30.0, k7=0.0, k9=0.0):
+    """IIP3 extrapolated from two tones at `tone_dbm` each, with K5, K7 and K9, dBm."""
     at = amplitude(tone_dbm)
-    fund = k1 * at + 9 / 4 * k3 * at ** 3 + 25 / 4 * k5 * at ** 5
-    im3 = 3 / 4 * k3 * at ** 3 + 25 / 8 * k5 * at ** 5
+    fund = (k1 * at + 9 / 4 * k3 * at ** 3 + 25 / 4 * k5 * at ** 5 + 1225 / 64 * k7 * at ** 7
+            + 3969 / 64 * k9 * at ** 9)
+    im3 = 3 / 4 * k3 * at ** 3 + 25 / 8 * k5 * at ** 5 + 735 / 64 * k7 * at ** 7 + 1323 / 32 * k9 * at ** 9
     if im3 == 0:
         raise ValueError(f"no third-order product at {tone_dbm} dBm per tone")
     return tone_dbm + (20 * math.log10(abs(fund)) - 20 * math.log10(abs(im3))) / 2
@@ -181,24 +220,28 @@ def figures(f, tone_dbm=-30.0):
         "k1_re": f.k1.real, "k1_im": f.k1.imag,
         "k3_re": f.k3.real, "k3_im": f.k3.imag,
         "k5_re": f.k5.real, "k5_im": f.k5.imag,
+        "k7_re": f.k7.real, "k7_im": f.k7.imag,
+        "k9_re": f.k9.real, "k9_im": f.k9.imag,
         "k1_db": 20 * math.log10(abs(f.k1)),
         "a_ip3_v": a_ip3(f.k1, f.k3),
         "iip3_cubic_dbm": iip3_cubic_dbm(f.k1, f.k3),
-        "iip3_dbm": iip3_dbm(f.k1, f.k3, f.k5, tone_dbm),
+        "iip3_dbm": iip3_dbm(f.k1, f.k3, f.k5, tone_dbm, f.k7, f.k9),
         "fit_rms": f.rms,
     }
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m tiltproof.onetone", description=__doc__.split("\n")[0])
-    ap.add_argument("sweep", help="sweep file: a_v re_v im_v, one row per level")
+    ap.add_argument("sweep", help="sweep file: a_v re_v im_v, one row per level; the fit takes its window")
     ap.add_argument("--tone-dbm", type=float, default=-30.0,
                     help="available power per tone of the two-tone IIP3, dBm")
     args = ap.parse_args(argv)
 
     try:
         a, y = read_sweep(args.sweep)
-        fig = figures(fit(a, y, args.sweep), args.tone_dbm)
+        f, n = fit_window(a, y, args.sweep)
+        fig = figures(f, args.tone_dbm)
+        fig.update(fit_levels=n, fit_top_dbm=dbm(a[n - 1]))
     except OnetoneError as e:
         print(f"onetone: error: {e}", file=sys.stderr)
         return 1

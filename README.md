@@ -94,12 +94,15 @@ cores (`doc/cpu.md`).
 ## Model and production IIP3
 
 A production tester measures one tone. `tiltproof/onetone.py` fits a one-tone sweep at 2.44 GHz
-(complex gain against the incident amplitude squared) to complex K1, K3 and K5 and gives the
-two-tone IIP3 at -30 dBm per tone with K5 included. `model/lna.va` is the Verilog-A model that
-carries those coefficients, the matched input resistance and the input noise (`make model`). The
-model bench in `signoff/lna.toml` sweeps the transistors from -36 to -17 dBm at each corner, fits,
-and runs the model and the transistors through the same two-tone transient; the row model_iip3
-holds the two within 2 dB. `doc/datasheet.md` has the coefficients and errors at each corner.
+(complex gain against the incident amplitude squared) to complex K1 to K9 over the levels up to the
+first where the gain has moved 1 %, and gives the two-tone IIP3 at -30 dBm per tone from all five.
+The model bench in `signoff/lna.toml` sweeps the transistors from -36 to -17 dBm at each corner and,
+for a part whose gain has not moved 1 % by then, goes on in 1 dB steps up to -13 dBm; a part still
+under 0.05 dB there is refused. `model/lna.va` is the Verilog-A model that carries K1, K3 and K5,
+the matched input resistance and the input noise (`make model`); the bench runs the model and the
+transistors through the same two-tone transient, and the row model_iip3 holds the two within 2 dB.
+`doc/datasheet.md` has the coefficients and errors at each corner, and `study/records.md` the
+one-tone estimate against the transistors' two-tone IIP3 at every locked corner and crossing.
 
 ## Tracking bias against fixed gates
 
@@ -125,14 +128,32 @@ At these five conditions the tracking bias keeps at least 12.2 dB, and fixed gat
 
 ![compare](study/compare.png)
 
+## The cancellation over process
+
+`doc/cancellation.md` splits the IM3 at rf_out into the input stage's part (the tank's IM3 times the
+followers' gain) and the followers' own, at tt, ss and ff and -40, 27 and 85 C (`make split`), and
+finds where each comes from (`make probe`). The input stage's IM3 is 7 to 11 dB under the
+auxiliary-off total everywhere and is mostly M1's own g3; nothing tracks it, so the auxiliary is
+aimed at the total. What moves the total with process is the main follower: at a fixed current M3
+sits on the flank of its g3, where g3/g1 is 2.6 times larger at ff than at tt. With the passives,
+the law's poly resistor moves the auxiliary current by about a fifth. The law now runs 24 % higher
+than before (Mgx of 21 fingers), which holds every locked corner and crossing above the
+specification's 6 dB; the crossing ff, 27 C, 1.8 V with high passives, the least, is the row of
+`signoff/lna_crossing.toml`. The design target of 12 dB is not reached everywhere
+(`signoff/pending`).
+
+![split](study/split.png)
+
 ## Auxiliary current against temperature
 
 `study/aux_temp.py` moves the auxiliary gate off the bias with an ideal source on the whole LNA
-(a study, schematic, 1.8 V, nominal passives) and finds the current that cancels IM3 at -40, 27 and
-85 C for tt, ss and ff, beside the current the bias delivers at code 100. The cancelling current
-rises with temperature (20, 32 and 64 uA at tt), because the weak-inversion g3 per ampere falls,
-and a flat current (the first circuit's 32 uA) lost the cancellation at 85 C. The bias now delivers
-24, 37 and 46 uA. Run of 2026-12-24 05:33 UTC (`study/aux_temp.csv`).
+(a study, schematic, 1.8 V, nominal passives) and finds the current where the total IM3 at rf_out is
+least, at -40, 27 and 85 C for tt, ss and ff, beside the current the bias delivers at code 100. That
+current nulls the followers' IM3 and the input stage's together, not the followers' alone: at ff,
+27 C it over-cancels the followers by the input stage's part (`doc/cancellation.md`). It rises with
+temperature (20, 32 and 64 uA at tt), because the weak-inversion g3 per ampere falls, and a flat
+current (the first circuit's 32 uA) lost the cancellation at 85 C. Run of 2026-12-24 05:33 UTC
+(`study/aux_temp.csv`), on the circuit of that day.
 
 ![aux_temp](study/aux_temp.png)
 
@@ -200,10 +221,10 @@ the list also holds the parts of the specification that are not built yet.
 | `model/` | `lna.va`, the Verilog-A model, and `check.sp`, its own check deck |
 | `tests/` | pytest tests of those reads; `tests/cases/` holds the inputs the project wrote |
 | `layout/` | the klayout.db script: `devices.py` (device and wiring primitives), one file a block (`lna_core.py`, `ds_out.py`, `ds_bias.py`), `draw.py`, which draws them, and a picture of each |
-| `study/` | studies and comparisons outside the sign-off: auxiliary type, auxiliary current against temperature, tracking against fixed gates, crossings, mismatch, the record with wire resistance (`make wire`), and the records made on the model (`make records`) |
-| `signoff/` | configurations (the whole LNA and each drawn block), the locked limits, the pending list |
+| `study/` | studies and comparisons outside the sign-off: auxiliary type, auxiliary current against temperature, tracking against fixed gates, crossings, mismatch and its records at the extremes, the IM3 split and its sources, the record with wire resistance (`make wire`), and the records made on the model (`make records`) |
+| `signoff/` | configurations (the whole LNA, the crossing kept as a row, and each drawn block), the locked limits, the pending list |
 | `tests/faults/` | the planted faults, patches applied to a copy by `signoff run` |
-| `doc/` | datasheet and its plots (`plots.py`), design review, design failures, crossings, mismatch budget, CPU per bench, current paths (`paths.md`), wire resistance against the sign-off (`wire.md`) |
+| `doc/` | datasheet and its plots (`plots.py`), design review, design failures, crossings, the cancellation over process, mismatch budget, CPU per bench, current paths (`paths.md`), wire resistance against the sign-off (`wire.md`) |
 | `tools/` | the generator of the results table above and of the datasheet's, `cpu_watch.py`, which records the CPU of each run of a sign-off for `doc/cpu.md`, and two reads of an extraction with wire resistance: `resistance.py` (a net's resistance from its port to each terminal) and `drops.py` (DC drops along the nets at a bench's operating point) |
 
 ## Auxiliary type

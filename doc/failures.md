@@ -345,10 +345,17 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
 - Seen: `make crossings` on the redrawn core (run of 2026-12-25 07:24 UTC) read 5.54 dB of IM3
   improvement at ff, 27 C, 1.8 V, resistors and capacitors high, under the specification's 6 dB,
   and 9.66 dB at ss, 27 C with low passives; every sign-off corner holds (12.15 dB at ss_cold).
-- Cause: not separated yet. The review of the drawn core found the input stage's IM3 untracked at
-  ff, 27 C (P1), and the unit current, now set for the three sign-off corners (see the note on
-  the redrawn ds_out), sits lower than before.
-- Fix: none yet. Listed in `signoff/pending` with the split of the IM3 phasors that P1 asks for.
+  With nominal passives ff, 27 C read 8.0 dB, against 17.5 dB at tt.
+- Cause: three things (`doc/cancellation.md`). The input stage's IM3, mostly M1's own g3, is 7 to
+  11 dB under the auxiliary-off total at every point and nothing tracks it, so the auxiliary must be
+  aimed at the total. The main follower M3 carries a fixed current on the flank of its g3, where
+  g3/g1 is 2.6 times larger at ff than at tt, 27 C, so the total wants about 1.5 times the
+  auxiliary current there. And the law's poly resistor gives 21 % less auxiliary current with high
+  passives (22.7 against 28.9 uA).
+- Fix: the law's device Mgx from 17 to 21 fingers (24 % more auxiliary current): 6.60 dB at that
+  crossing, now a row of its own (`signoff/lna_crossing.toml`), and at least 7.40 dB at every
+  other crossing and locked corner, at the cost of tt (13.67 against 17.51 dB). The 12 dB design
+  target stays listed in `signoff/pending`.
 
 ## The LNA with wire resistance still short of the sign-off's figures
 - Seen: `make wire` (run of 2026-12-25 06:58 UTC, `doc/wire.md`): with lna_core, ds_out and ds_bias
@@ -384,3 +391,45 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   Csa (about 75 ns), slower than the loop itself.
 - Fix: the bench pulls 1 uA more out of s5c with a 1 ns edge and reads vga_i: 1.9 % overshoot at
   tt on the schematic, 6.0 % at worst in the sign-off.
+
+## A device rebuilt from phasors taken at the window's start
+- Seen: M1 driven by sources rebuilt from its terminal voltages gave a fundamental 72 degrees off
+  the circuit's, while its IM3 with every bin agreed.
+- Cause: the phasors were read with the phase of the 50 ns window's first sample, not of t = 0;
+  each bin then moved by its own f t0 (0.2 of a cycle at 2.42 GHz, none at 2.40 GHz).
+- Fix: `study/probe.py` reads every phasor at t = 0; rebuilt with all bins, M1's current at the
+  products agrees with the circuit's within 0.4 %.
+
+## The crossing's configuration printed no improvement
+- Seen: the first `signoff run` of `signoff/lna_crossing.toml` failed its row: "no line
+  'im3_gain_db = number' was printed".
+- Cause: its twotone bench named the deck but not the read that the sign-off's bench runs after
+  it (`post = "python3 -m tiltproof.twotone ..."`).
+- Fix: the same post line as `signoff/lna.toml`'s twotone bench; the row then reads 5.54 dB on
+  the cells of that day, as the crossing run did.
+
+## One-tone fit refused at ff and -40 C, and off past the knee
+- Seen: the record of 2026-12-24 refused the fit at ff, 1.98 V, -40 C (0.50 % of gain change over
+  -36 to -17 dBm, under the fitter's 0.58 %). On the cells of 1e19050 (one-tone sweeps from -36 to
+  -9 dBm and two-tone runs at the locked corners, the six crossings and that point, signoff sim,
+  extracted, 2026-12-25) the point moved 1.36 % by -17 dBm, and the fifth-order fit over -36 to
+  -17 dBm read +2.22 dBm against the transistors' two-tone +4.34 dBm; ss_rclow moved 0.46 % and
+  was refused.
+- Cause: the gain stays within 0.2 % up to -19 dBm and then bends into the knee (at ff -40 C 0.48 %
+  at -18 dBm, 1.36 % at -17, 3.0 % at -16). Once the knee enters the window its seventh and higher
+  orders fold into K3 and K5, and where it sits moves with the corner and with every retune. With
+  the top fixed at -17 dBm the fifth-order fit missed by -2.13 to +1.73 dB over the ten points, with
+  it at -18 dBm by up to +4.07 dB (ss_cold_hv), and at -17 dBm ss_rclow stays under the floor: no
+  fixed top serves.
+- Fix: a ninth-order fit (K7 and K9 in the fit and in the two-tone estimate; the fifth-order module
+  keeps K1, K3 and K5) over a window that ends at the first level where the gain has moved 1 %, and
+  a level plan that goes on from -17 dBm in 1 dB steps, one run each, up to -13 dBm while it has
+  not. Refitted on the wide sweeps, the ninth-order fit stays within 1 dB of the two-tone IIP3 for
+  any window top from 0.1 to 3 % of change, where the fifth-order fit ranged from -2.9 to +4.1 dB,
+  so the level grid does not set the figure. The fitter still refuses a part that has moved less
+  than 0.05 dB at -13 dBm (a cubic part above about +9 dBm IIP3). The model bench (`--fit-only`,
+  same cells) then reads tt +0.23, ss_cold -0.22, ff_hot +0.87, ss_hot_lv -0.57, ff_hot_lv -0.06 (to
+  -16 dBm), ff_cold_hv, which is ff -40 C, +0.18, ss_cold_hv +0.03 (to -16 dBm), ss_rclow -0.22 (to
+  -15 dBm) and ff_rchigh +0.06 dB (window to -20 dBm) from the two-tone IIP3. Part of ff_hot's is
+  the 1.6 dB between its lower and upper IM3, which a memoryless fit cannot give. No level is added
+  at tt, ss_cold or ff_hot; a level above the plan costs about 20 CPU-s, at most four of them.
