@@ -171,8 +171,10 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
        the passives the law's poly resistor (-21 % of auxiliary current at high passives). The
        law was raised 24 % (Mgx 21 fingers): every locked corner and crossing holds 6 dB, the
        crossing at 6.60 dB; the 12 dB target is missed at two crossings and four of the nine
-       points, listed in ``signoff/pending`` with what would mend it.
-     - row im3_improvement_ff_rchigh (``signoff/lna_crossing.toml``); ``make split``; ``make probe``
+       points, listed in ``signoff/pending`` with what would mend it. With mismatch, 13 of 30
+       samples at that crossing fall under 6 dB (worst 4.74 dB); ss_cold and ff_hot keep 10.9 dB.
+     - row im3_improvement_ff_rchigh (``signoff/lna_crossing.toml``); ``make split``; ``make probe``;
+       ``make mismatch-records`` (``study/mismatch_records.md``)
    * - T1
      - The power-on run needed about 73 CPU-minutes at 4 ps from the ramp on and could not finish
        in its 45 minutes, so function_poweron had no figure and CI took about 80 minutes; the idle

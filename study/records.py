@@ -548,7 +548,7 @@ def onetone_md(rows):
           "`tiltproof.modelbench --fit-only`, aux_en high, K1 to K9 over the fit's window), against the",
           "transistors' own two-tone run at -30 dBm per tone (`study/records_twotone.sp`, worse side), at the",
           "locked corners and the crossings of `study/crossings.toml`. A point that is a corner of this record",
-          "shares that corner's runs (runs of); the crossings' other points run on their own. The window ends",
+          "shares that corner's runs (the column 'runs of'); the other crossings run on their own. The window ends",
           f"at the first one-tone level where the gain has moved {100 * onetone.FIT_CHANGE:g} %; where the fitter refused the",
           "sweep, the row gives its reason.",
           "",

@@ -49,40 +49,42 @@ ds_bias, so there is no RTL, no OpenROAD flow, no Icarus reset test and no logic
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 1e19050
-with an empty HOME, on 2026-12-25 from 06:58 to 07:19 UTC (its `spec/table.md` and
+Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 8b5587e
+with an empty HOME, on 2026-12-25 from 12:06 to 12:55 UTC (its `spec/table.md` and
 `spec/values.csv`, turned into this table by `tools/results_table.py`). lna_core, ds_out and
 ds_bias are simulated from their extracted layouts (capacitance only) and cgm_ref from its
 schematic (the Netlists column); signoff's status reads "on the schematic" because cgm_ref has no
 layout. The model rows come from the Verilog-A model fitted at each corner. The three block
 configurations passed DRC, LVS and their own rows on their extraction with wire resistance, and
-the two planted circuit faults and the two layout faults were caught. `doc/wire.md` has the LNA's
-short benches and two-tone pair with the blocks' wire resistance beside these figures. The verdict was SIGNOFF PASS for every configuration. The two-tone
-figures at ss_cold carry up to 1.8 dB of numerical error from the 4 ps step (`signoff/pending`,
-`doc/failures.md`); no row is near its limit there.
+the two planted circuit faults and the two layout faults were caught. `signoff/lna_crossing.toml`
+read 6.60 dB of IM3 improvement at ff, 27 C, 1.8 V with high passives against the specification's
+6 dB. `doc/wire.md` has the LNA's short benches and two-tone pair with the blocks' wire resistance
+beside the figures of an earlier run (the law's Mgx at 17 fingers). The verdict was SIGNOFF PASS for
+every configuration. The two-tone figures at ss_cold carry up to 1.8 dB of numerical error from the
+4 ps step (`signoff/pending`, `doc/failures.md`); no row is near its limit there.
 
 | Row | Limit | tt | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
-| s21: S21 at 2.44 GHz | at least 9 | 13.24 | 11.642 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 6.399 | 3.3381 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 17.51 | 12.154 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 8.988 to 20.07 | 8.9883 | dB | tt sample 16 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 2.943 | 3.2373 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -23.82 | -17.379 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| power: supply power at typical | at most 30 | 26.87 | 26.867 | mW | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.3133 | 1.7193 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 2.002 | 2.8148 | us | ss_cold tramp=1e-06 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.09 | 1.0666 |  | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 3.511e-05 | 3.5112e-05 | mV | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 13.24 | 11.614 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | 4.745 | 4.7453 | dBm | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 6.399 | 3.3381 | dBm | ss_cold | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 17.51 | 17.513 | dB | tt | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | at most 3 | 0.1355 | 1.9079 | % | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 5.012 | 6.0256 | % | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.4695 | dB | ss_cold temp=85 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | at least 9 | 13.24 | 11.629 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | at least -8 | 6.105 | 3.8613 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| s21: S21 at 2.44 GHz | at least 9 | 13.26 | 11.654 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 4.489 | 4.4894 | dBm | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 13.67 | 13.669 | dB | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 7.448 to 19.15 | 7.448 | dB | tt sample 7 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 2.937 | 3.2331 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -23.82 | -17.38 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| power: supply power at typical | at most 30 | 26.89 | 26.887 | mW | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.1232 | 1.6534 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 1.952 | 3.0004 | us | ss_cold tramp=1e-06 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.089 | 1.0663 |  | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 3.497e-05 | 3.4969e-05 | mV | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 13.27 | 11.631 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | 6.639 | 6.6393 | dBm | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 4.489 | 4.4894 | dBm | tt | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 13.67 | 13.669 | dB | tt | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | at most 3 | 0.1224 | 1.8744 | % | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 4.235 | 5.1474 | % | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.4607 | dB | ss_cold temp=85 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | at least 9 | 13.26 | 11.643 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1 to K9, fitted up to the level where the gain has moved 1 % (the sweep extended to -13 dBm at most), from the model bench, bounded by the IIP3 limit | at least -8 | 4.652 | 4.6255 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
 
 The power-on row runs in two transients: the supply ramp from 0 V with no operating point at the
 solver's own steps (`benches/ramp.sp`), then the two tones at 4 ps from the ramp's node voltages at
@@ -108,23 +110,24 @@ one-tone estimate against the transistors' two-tone IIP3 at every locked corner 
 
 A comparison, not part of the IP (`make compare`, `study/compare.py`): the two-tone pair on the
 circuit as built, and on the same circuit with both follower gates driven from fixed voltages
-equal to their tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0298 V) through the same
-filters, as published designs bias them. Run of 2026-12-25 07:33 UTC on the redrawn blocks, lna_core,
+equal to their tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0372 V) through the same
+filters, as published designs bias them. Run of 2026-12-25 13:01 UTC, lna_core,
 ds_out and ds_bias extracted (capacitance only), cgm_ref as schematic (`study/compare.md` has the
 cell hashes).
 
 | condition | IM3 improvement, tracking (dB) | IM3 improvement, fixed gates (dB) | IIP3, tracking (dBm) | IIP3, fixed gates (dBm) |
 |---|---|---|---|---|
-| tt, -40 C | 15.98 | 3.70 | 5.24 | -1.17 |
-| tt, 27 C | 17.51 | 17.62 | 6.40 | 6.44 |
-| tt, 85 C | 15.71 | 8.35 | 5.28 | 2.01 |
-| ss_cold | 12.15 | 2.84 | 3.34 | -1.76 |
-| ff_hot | 14.69 | 5.48 | 4.39 | 1.54 |
+| tt, -40 C | 12.13 | 4.65 | 3.32 | -0.69 |
+| tt, 27 C | 13.67 | 13.84 | 4.49 | 4.56 |
+| tt, 85 C | 19.08 | 7.72 | 6.98 | 1.71 |
+| ss_cold | 15.38 | 3.49 | 4.96 | -1.43 |
+| ff_hot | 18.70 | 4.08 | 6.41 | 0.86 |
 
-At these five conditions the tracking bias keeps at least 12.2 dB, and fixed gates lose 7.4 to
-12.3 dB of it away from the point where they were set. Between them the tracking bias gives less:
-5.5 dB at the ff crossing with high passives, 27 C (`doc/crossings.md`, under the specification's
-6 dB and listed in `signoff/pending`).
+At these five conditions the tracking bias keeps at least 12.1 dB and is ahead of fixed gates by
+7.5 to 14.6 dB away from the point where they were set; there the two agree within 0.2 dB. Between
+them the tracking bias gives less: 6.60 dB at the ff crossing with high passives, 27 C, and 7.40 dB
+at the ss crossing with low passives (`doc/crossings.md`, run of 2026-12-25 11:12 UTC), above the
+specification's 6 dB and under the 12 dB design target (`signoff/pending`).
 
 ![compare](study/compare.png)
 
@@ -195,8 +198,11 @@ Records outside CI, each writing its table into the project: `make compare` (tra
 fixed gates), `make crossings` (every bench at six process, supply and temperature crossings,
 `doc/crossings.md`), `make wire` (the short benches and a two-tone pair at three corners with the
 drawn blocks extracted with wire resistance, beside capacitance only, `doc/wire.md`), `make records` (output and IM3 against input power, and IM3 improvement
-against temperature, on the model fitted at each corner, `study/records.md`; it exits non-zero
-while the fit at ff, 1.98 V, -40 C is refused, as its note records), `make plots` (the
+against temperature, on the model fitted at each corner, and the one-tone estimate against the
+transistors' two-tone IIP3 at every locked corner and crossing, `study/records.md`),
+`make mismatch-records` (30 mismatch samples of the two-tone pair at ss_cold, ff_hot and the ff,
+27 C crossing with high passives, `study/mismatch_records.md`), `make split` and `make probe` (the
+IM3 split and its sources, `doc/cancellation.md`), `make plots` (the
 datasheet's curves), `make twotone-cost` and `make bench-cost` (what the two-tone pair, the idle
 bench and the 1 ms start-up cost at other steps and tolerances, `study/twotone_cost.md` and
 `study/bench_cost.md`), `python3 study/aux_temp.py` (the cancelling auxiliary current against

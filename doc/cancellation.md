@@ -133,6 +133,12 @@ dB, now a row of its own (`signoff/lna_crossing.toml`). The design target of 12 
 crossing, at ss with low passives (7.40), at ff, -40 C with low passives (9.77) and, of the nine
 points, at ff -40 / 27 C and ss -40 / 27 C (8.1 to 11.2 dB).
 
+With mismatch (`study/mismatch_records.md`, run of 2026-12-25 12:05 UTC, 30 samples each) ss_cold
+and ff_hot keep 10.94 and 10.99 dB at worst, but at the crossing with high passives 13 of 30 samples
+fall under 6 dB (worst 4.74 dB): its 0.6 dB of margin does not cover the spread (`doc/mismatch.md`).
+The clean-clone CI run of 8b5587e read the same nominal figures at the locked corners (13.67, 15.38
+and 18.69 dB) and 6.60 dB on the crossing's row.
+
 ## Tried and not kept
 
 Run by hand on 2026-12-25, 09:33 to 10:04 UTC, on copies of the cells under build/ (not kept):

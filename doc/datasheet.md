@@ -58,7 +58,7 @@ high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, from `signoff run signoff/lna.toml` as
-`.ci/run` ran it on a clean clone (commit 1e19050, 2026-12-25 06:58 to 07:19 UTC, an empty HOME), turned into this table by
+`.ci/run` ran it on a clean clone (commit 8b5587e, 2026-12-25 12:06 to 12:55 UTC, an empty HOME), turned into this table by
 `python3 tools/results_table.py --datasheet`. Min and Max are over the corners (and samples) the
 row runs at; Typ is the value at tt. lna_core, ds_out and ds_bias are simulated from their extracted
 layouts (capacitance only) and cgm_ref from its schematic (the Source column). signoff's status says "on the
@@ -67,29 +67,31 @@ trim code 100 with aux_en high unless said.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| s21: S21 at 2.44 GHz | tt, ss_cold, ff_hot | 11.642 | 13.24 | 13.24 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| iip3: IIP3 from a two-tone transient at -30 dBm per tone | tt, ss_cold, ff_hot | 3.3381 | 6.399 | 6.3985 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | tt, ss_cold, ff_hot | 12.154 | 17.51 | 17.513 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | 30 mismatch samples at tt | 8.9883 | 8.988 to 20.07 | 20.071 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | 2.9428 | 2.943 | 3.2373 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| s11: S11, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | -23.819 | -23.82 | -17.379 | at most -6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| power: supply power at typical | tt | 26.867 | 26.87 | 26.867 | at most 30 | mW | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.31333 | 0.3133 | 1.7193 | at most 2 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | tt, ss_cold, ff_hot; tramp 1e-06 s, 0.001 s | 0 | 0 to 2.002 | 2.8148 | at most 10 | us | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | tt, ss_cold, ff_hot | 1.0666 | 1.09 | 1.1105 | at least 1 |  | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.2346e-05 | 3.511e-05 | 3.5112e-05 | at most 1 | mV | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | tt, ss_cold, ff_hot | 11.614 | 13.24 | 13.241 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | tt | 4.7453 | 4.745 | 4.7453 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| iip3_stretch: stretch: IIP3 at least -3 dBm | tt, ss_cold, ff_hot | 3.3381 | 6.399 | 6.3985 | at least -3 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
-| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | tt | 17.513 | 17.51 | 17.513 | at least 10 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
-| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | tt, ss_cold, ff_hot | 0.13549 | 0.1355 | 1.9079 | at most 3 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | tt, ss_cold, ff_hot | 0 | 5.012 | 6.0256 | at most 20 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | ss_cold; temp 85 C | 4.4695 |  | 4.4695 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | tt, ss_cold, ff_hot | 11.629 | 13.24 | 13.241 | at least 9 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1, K3, K5, from the model bench, bounded by the IIP3 limit | tt, ss_cold, ff_hot | 3.8613 | 6.105 | 6.1206 | at least -8 | dBm | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| s21: S21 at 2.44 GHz | tt, ss_cold, ff_hot | 11.654 | 13.26 | 13.262 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | tt, ss_cold, ff_hot | 4.4894 | 4.489 | 6.4057 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | tt, ss_cold, ff_hot | 13.669 | 13.67 | 18.695 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | 30 mismatch samples at tt | 7.448 | 7.448 to 19.15 | 19.146 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | 2.9369 | 2.937 | 3.2331 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| s11: S11, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | -23.819 | -23.82 | -17.38 | at most -6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| power: supply power at typical | tt | 26.887 | 26.89 | 26.887 | at most 30 | mW | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.11688 | 0.1232 | 1.6534 | at most 2 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | tt, ss_cold, ff_hot; tramp 1e-06 s, 0.001 s | 0 | 0 to 1.952 | 3.0004 | at most 10 | us | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | tt, ss_cold, ff_hot | 1.0663 | 1.089 | 1.1102 | at least 1 |  | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.2461e-05 | 3.497e-05 | 3.4969e-05 | at most 1 | mV | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | tt, ss_cold, ff_hot | 11.631 | 13.27 | 13.267 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | tt | 6.6393 | 6.639 | 6.6393 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | tt, ss_cold, ff_hot | 4.4894 | 4.489 | 6.4057 | at least -3 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | tt | 13.669 | 13.67 | 13.669 | at least 10 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
+| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | tt, ss_cold, ff_hot | 0.12244 | 0.1224 | 1.8744 | at most 3 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | tt, ss_cold, ff_hot | 0 | 4.235 | 5.1474 | at most 20 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | ss_cold; temp 85 C | 4.4607 |  | 4.4607 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | tt, ss_cold, ff_hot | 11.643 | 13.26 | 13.264 | at least 9 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1 to K9, fitted up to the level where the gain has moved 1 % (the sweep extended to -13 dBm at most), from the model bench, bounded by the IIP3 limit | tt, ss_cold, ff_hot | 4.6255 | 4.652 | 7.9416 | at least -8 | dBm | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 
 The verdict of that run was SIGNOFF PASS. The three block configurations passed DRC, LVS and
-their own rows, and both planted circuit faults and the layout fault were caught. The power-on row
+their own rows, both planted circuit faults and both layout faults were caught, and the crossing
+configuration (`signoff/lna_crossing.toml`: ff, 27 C, 1.8 V, resistors and capacitors high) read
+6.60 dB of IM3 improvement against the specification's 6 dB. The power-on row
 runs the supply ramp at the solver's own steps and hands its node voltages on to a 4 ps two-tone
 transient (`tiltproof/handoff.py`); it agrees within 0.01 dB with one 4 ps run from the ramp on.
 
@@ -105,36 +107,37 @@ from the runs that `doc/plots/README.md` names.
 
 The comparison (`make compare`, not part of the IP) runs the two-tone pair on the circuit as
 built and on the same circuit with both follower gates driven from fixed voltages equal to their
-tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0298 V), as published designs bias them (run
-of 2026-12-25 07:33 UTC on the redrawn blocks, extracted with capacitance only, `study/compare.md`).
+tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0372 V), as published designs bias them (run
+of 2026-12-25 13:01 UTC, the three drawn blocks extracted with capacitance only, `study/compare.md`).
 
 | condition | IM3 improvement, tracking (dB) | IM3 improvement, fixed gates (dB) | IIP3, tracking (dBm) | IIP3, fixed gates (dBm) |
 |---|---|---|---|---|
-| tt, -40 C | 15.98 | 3.70 | 5.24 | -1.17 |
-| tt, 27 C | 17.51 | 17.62 | 6.40 | 6.44 |
-| tt, 85 C | 15.71 | 8.35 | 5.28 | 2.01 |
-| ss_cold | 12.15 | 2.84 | 3.34 | -1.76 |
-| ff_hot | 14.69 | 5.48 | 4.39 | 1.54 |
+| tt, -40 C | 12.13 | 4.65 | 3.32 | -0.69 |
+| tt, 27 C | 13.67 | 13.84 | 4.49 | 4.56 |
+| tt, 85 C | 19.08 | 7.72 | 6.98 | 1.71 |
+| ss_cold | 15.38 | 3.49 | 4.96 | -1.43 |
+| ff_hot | 18.70 | 4.08 | 6.41 | 0.86 |
 
-Fixed gates match the tracking bias only where they were set, and lose 7.4 to 12.3 dB of
+Fixed gates match the tracking bias only where they were set, and lose 7.5 to 14.6 dB of
 improvement elsewhere.
 
 The same comparison against temperature at each process, on the model fitted with aux_en high and
-low at each point (`make records`, run of 2026-12-24 16:51 UTC, `study/records.md`), with the
-transistors' own two-tone pairs beside it:
+low at each point (`make records`, run of 2026-12-25 12:05 UTC, `study/records.md`), with the
+transistors' own two-tone pairs beside it (tt, -40 C, ss_cold and ff_hot from the comparison above,
+the rest from the records' own pairs):
 
 | process, supply, passives | temp (C) | improvement, model (dB) | improvement, transistors (dB) | fixed gates, transistors (dB) |
 |---|---|---|---|---|
-| tt, 1.8 V, nominal | -40 / 27 / 85 | 16.5 / 17.5 / 19.3 | 17.2 / 18.5 / 17.5 | 3.8 / 18.5 / 10.9 |
-| ss, 1.62 V, high | -40 / 27 / 85 | 15.2 / 18.2 / 13.1 | 14.4 / 16.3 / 12.4 | 3.5 / - / - |
-| ff, 1.98 V, low | -40 / 27 / 85 | not fitted / 9.9 / 17.7 | 11.1 / 8.5 / 14.7 | - / - / 4.6 |
+| tt, 1.8 V, nominal | -40 / 27 / 85 | 12.6 / 13.2 / 19.9 | 12.1 / 13.7 / 19.1 | 4.7 / 13.8 / 7.7 |
+| ss, 1.62 V, high | -40 / 27 / 85 | 15.4 / 19.2 / 14.2 | 15.4 / 18.2 / 15.4 | 3.5 / - / - |
+| ff, 1.98 V, low | -40 / 27 / 85 | 8.6 / 10.8 / 23.3 | 9.8 / 9.4 / 18.7 | - / - / 4.1 |
 
-The improvement is lowest at ff and 27 C (8.5 dB on the transistors), a point between the
-sign-off corners, and at the crossing of ff with high passives at 27 C (5.5 dB on the redrawn
-blocks in `doc/crossings.md`, run of 2026-12-25 07:24 UTC). These records were made on the circuit
-before the output stage was redrawn with its copies. The first meets the 6 dB limit with little
-margin and the crossing now misses it (`signoff/pending`). At ff and -40 C the one-tone fit is refused: the
-gain moves less than 0.05 dB up to -17 dBm.
+The improvement is lowest at ff, 27 C and -40 C (9.4 and 9.8 dB on the transistors), points
+between the sign-off corners, and at the crossing of ff with high passives at 27 C (6.60 dB in
+`doc/crossings.md`, run of 2026-12-25 11:12 UTC, and the row of `signoff/lna_crossing.toml`). All
+hold the specification's 6 dB; the 12 dB design target is missed there (`signoff/pending`,
+`doc/cancellation.md`). The model's improvement is 4.6 dB above the transistors' at ff, 85 C,
+where the transistors' two IM3 sides differ most.
 
 ![records_temp](../study/records_temp.png)
 
@@ -143,38 +146,45 @@ gain moves less than 0.05 dB up to -17 dBm.
 A production tester measures one tone. We sweep one tone at 2.44 GHz and fit the complex gain
 against the incident amplitude A,
 
-    G(A) = K1 + (3/4) K3 A^2 + (5/8) K5 A^4,
+    G(A) = K1 + (3/4) K3 A^2 + (5/8) K5 A^4 + (35/64) K7 A^6 + (63/128) K9 A^8,
 
-with complex K1, K3 and K5, because after cancellation the third-order residue is not in phase
+with complex coefficients, because after cancellation the third-order residue is not in phase
 with K1 and a fit of the magnitude alone misses it. The two-tone IIP3 at the specification's
-level then follows with K5 included. For two tones of amplitude A, the IM3 product is
-(3/4) K3 A^3 + (25/8) K5 A^5 and the fundamental K1 A + (9/4) K3 A^3 + (25/4) K5 A^5. The
-cubic-only intercept is A_IP3 = (2/sqrt(3)) sqrt(|K1/K3|).
+level then follows from all five. For two tones of amplitude A, the IM3 product is
+(3/4) K3 A^3 + (25/8) K5 A^5 + (735/64) K7 A^7 + (1323/32) K9 A^9 and the fundamental
+K1 A + (9/4) K3 A^3 + (25/4) K5 A^5 + (1225/64) K7 A^7 + (3969/64) K9 A^9. The cubic-only
+intercept is A_IP3 = (2/sqrt(3)) sqrt(|K1/K3|).
 
-The sweep runs from -36 to -17 dBm available power, in ten levels. Above about -17 dBm the gain
-falls by more than 0.1 dB, and higher orders that a fifth-order fit cannot follow pull K3 away
-(`doc/failures.md`). The fitter is `tiltproof/onetone.py` (`python3 -m tiltproof.onetone SWEEP`),
-which refuses a sweep with too few levels, levels out of order or repeated, missing or
-non-numeric values, or one that never leaves the small-signal region.
+The sweep runs from -36 to -17 dBm available power in ten levels; a part whose gain has not moved
+1 % (0.09 dB) by -17 dBm gets further levels 1 dB apart, up to -13 dBm. The fit takes the levels up
+to the first where the gain has moved 1 % (at least seven). The gain stays flat to about 0.2 % and
+then bends into a knee whose level moves with corner and retune; K7 and K9 take up its onset, which
+a fifth-order fit folds into K3 (up to 4 dB of error on the earlier cells, `doc/failures.md`). The
+fitter is `tiltproof/onetone.py` (`python3 -m tiltproof.onetone SWEEP`), which refuses a sweep with
+too few levels, levels out of order or repeated, missing or non-numeric values, or one whose gain
+moves less than 0.05 dB even at -13 dBm (a cubic part above about +9 dBm IIP3).
 
 The model bench (`python3 -m tiltproof.modelbench`, in `signoff/lna.toml`) makes this sweep on the
 transistors at each corner, fits it, and runs the fitted Verilog-A model and the transistors
 through the same two-tone transient at -30 dBm per tone. From the clean-clone CI run of
-commit 1e19050, 2026-12-25 06:58 to 07:19 UTC (lna_core, ds_out and ds_bias extracted with capacitance only, cgm_ref schematic; every figure below comes
-from the model bench's `model_params.txt` and printed figures):
+commit 8b5587e, 2026-12-25 12:06 to 12:55 UTC (lna_core, ds_out and ds_bias extracted with
+capacitance only, cgm_ref schematic; every figure below comes from the model bench's
+`model_params.txt` and printed figures). At all three corners the sweep stopped at -17 dBm and the
+fit took its ten levels.
 
-| corner | K1 | K3 (V^-2) | K5 (V^-4) | one-tone IIP3 (dBm) | model two-tone IIP3 (dBm) | transistor two-tone IIP3 (dBm) | error (dB) | NF at 2.44 GHz, model / transistors (dB) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.371 + 4.605j | -6.89 + 36.98j | -10293 - 61983j | +6.11 | +6.09 | +6.40 | 0.31 | 2.91 / 2.91 |
-| ss_cold | 3.241 + 2.495j | -7.73 - 16.13j | -19033 - 13920j | +3.86 | +3.83 | +3.34 | 0.50 | 3.04 / 3.04 |
-| ff_hot | -0.930 + 4.274j | 8.09 + 2.52j | 5879 - 33048j | +6.12 | +6.11 | +4.39 | 1.72 | 3.03 / 3.03 |
+| corner | K1 | K3 (V^-2) | K5 (V^-4) | one-tone IIP3, K1 to K9 (dBm) | K1 and K3 alone (dBm) | model two-tone IIP3 (dBm) | transistor two-tone IIP3 (dBm) | one-tone less transistors (dB) | model less transistors (dB) | NF at 2.44 GHz, model / transistors (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.374 + 4.618j | -12.38 + 37.88j | -1289 - 41370j | +4.65 | +2.47 | +4.37 | +4.49 | +0.16 | -0.12 | 2.90 / 2.90 |
+| ss_cold | 3.246 + 2.499j | -5.85 - 21.27j | -15442 + 15551j | +4.63 | +4.54 | +5.08 | +4.96 | -0.33 | +0.12 | 3.04 / 3.04 |
+| ff_hot | -0.934 + 4.287j | 9.10 + 9.71j | -1439 - 34981j | +7.94 | +6.63 | +8.06 | +6.41 | +1.54 | +1.65 | 3.02 / 3.02 |
 
-The error stays within the specification's 2 dB at every corner. It is largest at ff_hot, where
-the transistors' lower and upper IM3 differ most and a memoryless model gives both sides equal.
-The level range (-36 to -17 dBm) was chosen by refitting the three corners' sweeps of an earlier
-circuit, so the table is not an independent test of it (`doc/failures.md`). The bench took 230 to
-262 CPU-s a corner in the CI run of commit 18e6ace (`doc/cpu.md`), two ngspice runs at once for
-most of it.
+Both the one-tone estimate and the model stay within the specification's 2 dB at every corner.
+The error is largest at ff_hot, where the transistors' lower and upper IM3 differ most and a
+memoryless model gives both sides equal. The fit window follows the part, so the level plan was
+not set by refitting these corners; the estimate at the six crossings and the nine points of
+`make records` is in `study/records.md` (within 1.54 dB of the two-tone IIP3 at every locked corner
+and crossing, run of 2026-12-25 12:05 UTC). The bench took 230 to 262 CPU-s a corner in the CI run
+of commit 18e6ace (`doc/cpu.md`), two ngspice runs at once for most of it.
 
 ![onetone](plots/onetone.png)
 
@@ -190,28 +200,32 @@ a 50 ohm output. Nothing is fitted inside the module.
     Ndut rf_in rf_out 0 lna_fit
 
 The model bench writes the parameters it fitted at each corner to `model_params.txt` in its run
-folder. The module holds near 2.44 GHz and up to the sweep's top level: one tone of -17 dBm, or two
-tones of about -23 dBm each. It has no memory, so it gives equal lower and upper IM3 where the transistors differ
-by up to 1.8 dB (ff_hot, the model bench of the CI run of 18e6ace), and it does not model the frequency response away from 2.44 GHz.
+folder, with the fit's K7 and K9 as a comment: the module carries K1, K3 and K5 only, which moves
+its two-tone IIP3 from the one-tone estimate by -0.29, +0.45 and +0.12 dB at tt, ss_cold and ff_hot
+(the table above). The module holds near 2.44 GHz and up to the fit window's top level: one tone of
+-17 dBm at the locked corners, or two tones of about -23 dBm each. It has no memory, so it gives
+equal lower and upper IM3 where the transistors differ by up to 1.8 dB (ff_hot, the model bench of
+the CI run of 18e6ace), and it does not model the frequency response away from 2.44 GHz.
 
 Output and IM3 against input power per tone, two tones at 2.42 and 2.44 GHz (`make records`, run
-of 2026-12-24 16:51 UTC, `study/records.md`): the model fitted at each corner as lines, the
+of 2026-12-25 12:05 UTC, `study/records.md`): the model fitted at each corner as lines, the
 transistors' own two-tone runs at tt as points. Where the two tones' peaks stay inside the fitted
 range (up to about -23 dBm per tone) the model's output agrees with the transistors' to 0.01 dB and
-its IM3 is 3.1 dB high at -40 dBm and 1.2 dB high at -30 dBm per tone. At -20 dBm it still agrees
-(IM3 0.15 dB high). By -10 dBm the polynomial, extrapolated, is 16 dB above the compressing
-transistors, so the model must not be used for blockers above about -20 dBm per tone.
+its IM3 is 0.7 dB high at -40 dBm and 0.2 dB high at -30 dBm per tone. At -20 dBm per tone, past
+the window, its IM3 is 4.2 dB low. By -10 dBm the polynomial, extrapolated, is 16 dB above the
+compressing transistors, so the model must not be used for blockers above about -23 dBm per tone.
 
 ![records_pout](../study/records_pout.png)
 
 ## Trim and enable
 
-The auxiliary current is (4 + code) units of the temperature-law current, about 1.3 uA a unit in
-the auxiliary's copy at tt and 27 C (the sizing note in `cells/ds_bias.spice`, not a run), and the auxiliary carries 2.5 times its copy. The nominal code
-100 gives 8 units. One code step is 12.5 % of the nominal current, and codes 000 to 111 span 50 %
-to 138 % of it. Every row of this sheet holds at code 100, so no part needs trimming. The trim
-remains for characterisation and for a process that moves the cancellation point further than the
-sign-off corners.
+The auxiliary current is (4 + code) units of the temperature-law current. The nominal code 100
+gives 8 units: the replica bench of the CI run above read 14.0 uA of trim current at tt, 27 C (so
+about 1.75 uA a unit), 13.7 uA in the auxiliary's copy and 34.3 uA in the auxiliary, which carries
+2.5 times its copy (6.7 and 16.7 uA at ss_cold, 21.5 and 54.9 uA at ff_hot). One code step is
+12.5 % of the nominal current, and codes 000 to 111 span 50 % to 138 % of it. Every row of this
+sheet holds at code 100, so no part needs trimming. The trim remains for characterisation and for a
+process that moves the cancellation point further than the sign-off corners.
 
 With aux_en low the auxiliary follower's current and its sink are parked off and the main follower
 keeps its current. The IM3 improvement rows compare the two states.
@@ -239,10 +253,12 @@ with wire resistance beside them.
   0.85 dB higher than in the table above (10.52 dB and 4.12 dB at worst, still inside the
   specification), against design targets of 0.3 and 0.2 dB; M1's source sits 1.28 ohm from its
   pin against a 0.5 ohm target (`doc/paths.md`).
-- The IM3 improvement is 5.5 dB at the crossing ff, 27 C, 1.8 V with high passives, under the
-  specification's 6 dB, and 9.7 dB at ss, 27 C with low passives (`doc/crossings.md`, run of
-  2026-12-25 07:24 UTC). vg_main and vg_aux move up to 2.3 % over 1.62 to 1.98 V against a 1 %
-  target. The worst of 30 mismatch samples is 8.99 dB on the extracted core, and the replica
-  ratio errs by 1.91 % at ff_hot against a 1 % target.
-- The one-tone estimate needs the gain to move at least 0.05 dB over the sweep. At ff and -40 C it
-  does not, and the fitter refuses the sweep.
+- The IM3 improvement holds the specification's 6 dB at every locked corner and crossing, but the
+  design target of 12 dB is missed at ff, 27 C, 1.8 V with high passives (6.60 dB, kept as the row
+  of `signoff/lna_crossing.toml`), ss, 27 C with low passives (7.40 dB) and ff, -40 C, 1.98 V
+  (9.77 dB) (`doc/crossings.md`, run of 2026-12-25 11:12 UTC); `doc/cancellation.md` gives the
+  causes. vg_main and vg_aux move up to 2.3 % over 1.62 to 1.98 V against a 1 % target. The worst
+  of 30 mismatch samples at tt is 7.45 dB on the extracted core against an 8 dB target, and at
+  the ff, 27 C crossing with high passives 13 of 30 samples fall under 6 dB (worst 4.74 dB; `study/mismatch_records.md`, run
+  of 2026-12-25 12:05 UTC; ss_cold and ff_hot keep 10.94 and 10.99 dB). The replica ratio errs by
+  1.87 % at ff_hot against a 1 % target.

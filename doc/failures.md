@@ -433,3 +433,25 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   -15 dBm) and ff_rchigh +0.06 dB (window to -20 dBm) from the two-tone IIP3. Part of ff_hot's is
   the 1.6 dB between its lower and upper IM3, which a memoryless fit cannot give. No level is added
   at tt, ss_cold or ff_hot; a level above the plan costs about 20 CPU-s, at most four of them.
+
+## Two-tone operating point at ss_cold found only by the transient fallback
+- Seen: in the clean-clone CI run of 8b5587e (law's Mgx at 21 fingers), the two-tone pair's first
+  point at ss_cold failed gmin and source stepping, and ngspice took its transient operating point;
+  signoff printed a note that a node may float or be unsettled.
+- Cause: not found. The deck has no separate operating point, so the first transient point is
+  solved from nothing; the self-biased reference and the two replica loops leave Newton more than
+  one way to go at 1.62 V and -40 C.
+- Check: the state it landed in is the one the sparam bench's ordinary operating point gives at
+  ss_cold in the same run: supply current 12.180 against 12.181 mA, ib1 0.815890 V in both, vg_aux
+  1.16879 against 1.16877 V, and the auxiliary-off run draws 12.204 mA. The figures stand; the deck
+  prints these values in every run, so a wrong state would show there.
+
+## Mismatch samples under 6 dB at the ff crossing with high passives
+- Seen: `make mismatch-records` (run of 2026-12-25 12:05 UTC, extracted, capacitance only) at ff,
+  27 C, 1.8 V, resistors and capacitors high: 13 of 30 samples under 6 dB of IM3 improvement, worst
+  4.74 dB (sample 20), median 6.24, nominal 6.60. ss_cold and ff_hot keep 10.94 and 10.99 dB.
+- Cause: the nominal cancellation there has 0.6 dB of margin (the law's poly resistor runs high and
+  ff wants more auxiliary current, `doc/cancellation.md`), and the samples spread it by -1.9 to
+  +2.5 dB, as at the other corners.
+- Fix: none yet; it needs the cancellation at that crossing raised toward the 12 dB target. Listed
+  in `signoff/pending` (mismatch_targets, cancellation_over_process).

@@ -277,3 +277,23 @@ ss_cold and ff_hot 05:33 to 06:05):
 
 The design target, 10 dB in the worst of 30 on the schematic, is missed by one sample at tt
 (9.23 dB). The extracted figure at tt is the sign-off run's (README).
+
+## With the law raised (Mgx of 21 fingers)
+
+Raising the law 24 % for the cancellation over process (`doc/cancellation.md`) moved the tt
+nominal from 17.51 to 13.67 dB, past the optimum, and the worst of 30 at tt with it: 7.45 dB
+(sample 7) to 19.15 dB in the clean-clone CI run of 8b5587e, against 8.99 dB before, under the 8 dB
+design target on the extracted core. The records at the extremes (`study/mismatch_records.md`,
+`make mismatch-records`, run of 2026-12-25 12:05 UTC, extracted with capacitance only):
+
+| corner | nominal, dB | worst of 30, dB (sample) | median, dB | under 6 dB | under 12 dB |
+|---|---|---|---|---|---|
+| tt (CI run of 8b5587e) | 13.67 | 7.45 (7) | | 0 | |
+| ss_cold | 15.38 | 10.94 (18) | 14.50 | 0 | 7 |
+| ff_hot | 18.69 | 10.99 (20) | 16.76 | 0 | 3 |
+| ff, 27 C, 1.8 V, passives high | 6.60 | 4.74 (20) | 6.24 | 13 | 30 |
+
+At the crossing with high passives the nominal sits 0.6 dB above the specification's 6 dB, and the
+samples spread about it from 4.74 to 9.10 dB, so 13 of 30 fall under it. The specification's
+mismatch row is at tt and holds; this record is listed in `signoff/pending` (mismatch_targets) and
+is mended only with the cancellation at that crossing (cancellation_over_process).
