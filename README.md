@@ -90,8 +90,8 @@ The power-on row runs in two transients: the supply ramp from 0 V with no operat
 solver's own steps (`benches/ramp.sp`), then the two tones at 4 ps from the ramp's node voltages at
 3 us (`benches/poweron.sp`, handed on by `tiltproof/handoff.py`). Its +9.30 dBm agrees within
 0.01 dB with one 4 ps run from the ramp on, made outside CI (`doc/failures.md`). The idle bench
-hands on the same way at 7 us. The whole `.ci/run` took 21 minutes and 137 CPU-minutes on eight
-cores (`doc/cpu.md`).
+hands on the same way at 7 us. The whole `.ci/run` of commit 672dd5c (the same circuit and
+figures as 8b5587e) took 21.7 minutes and 132.3 CPU-minutes on eight cores (`doc/cpu.md`).
 
 ## Model and production IIP3
 

@@ -1,31 +1,46 @@
 # CPU per bench
 
 One ngspice thread a run. The figures are CPU seconds (user and system) of the clean-clone CI run
-of commit 18e6ace on 2026-12-25, 03:06 to 03:27 UTC, with an empty HOME and eight cores. The whole
-`.ci/run` took 20.9 minutes of wall time and 137.3 CPU-minutes (8236 s, `/usr/bin/time -v` around
-it, every child process included). Per-run figures come from `tools/cpu_watch.py`, which sampled
-every process under the clone twice a second and kept each one's last reading, so each figure is
-short of the process's own total by at most half a second. Its table (`--table`) adds up to 136.5
-CPU-minutes. Up to eight runs went at once, so a run's CPU time is above what it takes alone.
-A second clean-clone run, of 6949967 (documents and this table's tool changed, no bench), took
-24.3 minutes and 157.6 CPU-minutes (03:33 to 03:58 UTC); the same work spreads by that much from
-run to run on this machine, so the budget's margin is about 20 CPU-minutes.
+of commit 672dd5c on 2026-12-25, 13:32 to 13:54 UTC, with an empty HOME and eight cores and nothing
+else running but the sampler below. The whole `.ci/run` took 21.7 minutes of wall time and 132.3 CPU-minutes (7938 s,
+`/usr/bin/time -v` around it, every child process included), against CI's budget of 180. Per-run
+figures come from `tools/cpu_watch.py`, which sampled every process under the clone twice a second
+and kept each one's last reading, so each figure is short of the process's own total by at most
+half a second; its table (`--table`) adds up to 131.3 CPU-minutes. Up to eight runs went at once,
+so a run's CPU time is above what it takes alone. The crossing kept as a row
+(`signoff/lna_crossing.toml`, one two-tone pair) adds 1.6 CPU-minutes.
 
-| bench | runs in one sign-off | CPU a run (tt, ss_cold, ff_hot), s | CPU in all, min |
-|---|---|---|---|
-| twotone (on and off pair) | 3 + 30 mismatch samples at tt | 166, 155, 157; samples 143 to 174 | 87.5 |
-| idle (ramp to 7 us, then 1 us at 50 ps) | 3 | 272, 266, 263 | 13.3 |
-| model (one-tone sweep, fit, model and transistor two-tone, noise) | 3 | 230, 262, 241 | 12.2 |
-| model under the fault mp1_finger_width | 3 | 223, 225, 208 | 10.9 |
-| startup, 1 us ramp | 3 | 32, 34, 31 | 1.6 |
-| startup, 1 ms ramp | 3 | 56, 58, 53 | 2.8 |
-| poweron (ramp to 3 us, then the tones at 4 ps) | 1 (tt) | 182 | 3.0 |
-| loops | 3 | 31, 34, 29 | 1.5 |
-| sparam | 3 | 8, 16, 7 | 0.5 |
-| noise | 4 (with ss_cold at 85 C) | 4, 10, 4; 4 at 85 C | 0.4 |
-| replica, and under the fault aux_copy_diode | 3 + 3 | 8, 8, 3; 7, 9, 4 | 0.6 |
-| block configurations (extraction, DRC, LVS, their rows, the layout fault) and the LNA's extraction | 3 + 1 | | 0.8 |
-| signoff, make, pytest, pip | | | 1.2 |
+| configuration or folder | bench | runs | CPU a run, least to greatest (s) | CPU in all (min) |
+|---|---|---|---|---|
+| lna | twotone | 33 | 126 to 213 | 84.2 |
+| lna | idle | 3 | 214 to 261 | 11.6 |
+| lna | model | 3 | 207 to 244 | 11.4 |
+| lna/faults/mp1_finger_width/run | model | 3 | 168 to 193 | 8.9 |
+| lna | startup | 6 | 27 to 51 | 4.0 |
+| lna | poweron | 1 | 156 to 156 | 2.6 |
+| ds_bias | output_stage | 3 | 26 to 50 | 1.7 |
+| lna_crossing | twotone | 1 | 93 to 93 | 1.6 |
+| lna | loops | 3 | 30 to 32 | 1.6 |
+| . |  | 1 | 65 to 65 | 1.1 |
+| lna | sparam | 3 | 8 to 16 | 0.5 |
+| build/signoff/ds_bias |  | 1 | 21 to 21 | 0.4 |
+| ds_out | output_stage | 3 | 6 to 8 | 0.3 |
+| lna/faults/aux_copy_diode/run | replica | 3 | 4 to 9 | 0.3 |
+| lna | replica | 3 | 4 to 9 | 0.3 |
+| lna | noise | 4 | 2 to 6 | 0.2 |
+| build/signoff/lna |  | 1 | 11 to 11 | 0.2 |
+| build/signoff/ds_out |  | 1 | 7 to 7 | 0.1 |
+| build/signoff/lna_core |  | 1 | 6 to 6 | 0.1 |
+| build/signoff/lna_crossing |  | 1 | 2 to 2 | 0.0 |
+| lna_core | core_noise | 3 | 0 to 1 | 0.0 |
+| lna_core/faults/m1_source_strap/run | core_noise | 3 | 0 to 1 | 0.0 |
+| all | | | | 131.3 |
+
+The run before it, of 8b5587e (the same circuit; every figure of the LNA's values.csv equal),
+went 12:06 to 12:55 UTC with seven record runs beside it on the same cores and took 49.0 minutes
+and 184.0 CPU-minutes: sharing the cores inflates a run's CPU time, so only a run on a quiet machine
+reads the budget. Earlier runs of the same work spread by about 20 CPU-minutes (137.3 for 18e6ace,
+157.6 for 6949967).
 
 On two cores the same work would take about 70 minutes of wall time by estimate (not run), inside
 CI's 120.
@@ -73,7 +88,7 @@ wire resistance as well (25,194 resistors), one sparam run took 497 CPU-s agains
 
 The clean-clone CI run of commit 1e19050 (2026-12-25 06:58 to 07:19 UTC, with `make wire`
 started beside it, niced) took 20.6 minutes of wall time and 123.7 CPU-minutes (`/usr/bin/time
--v`); the per-bench table above is from the earlier run of 18e6ace.
+-v`); the per-bench table above is from the run of 672dd5c.
 
 Each drawn block's own configuration extracts it with wire resistance instead, and `make wire`
 records the LNA's benches with it beside the sign-off's figures (`doc/wire.md`).

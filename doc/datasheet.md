@@ -183,8 +183,8 @@ The error is largest at ff_hot, where the transistors' lower and upper IM3 diffe
 memoryless model gives both sides equal. The fit window follows the part, so the level plan was
 not set by refitting these corners; the estimate at the six crossings and the nine points of
 `make records` is in `study/records.md` (within 1.54 dB of the two-tone IIP3 at every locked corner
-and crossing, run of 2026-12-25 12:05 UTC). The bench took 230 to 262 CPU-s a corner in the CI run
-of commit 18e6ace (`doc/cpu.md`), two ngspice runs at once for most of it.
+and crossing, run of 2026-12-25 12:05 UTC). The bench took 207 to 244 CPU-s a corner in the clean-clone CI
+run of commit 672dd5c (`doc/cpu.md`), two ngspice runs at once for most of it.
 
 ![onetone](plots/onetone.png)
 
@@ -204,8 +204,8 @@ folder, with the fit's K7 and K9 as a comment: the module carries K1, K3 and K5 
 its two-tone IIP3 from the one-tone estimate by -0.29, +0.45 and +0.12 dB at tt, ss_cold and ff_hot
 (the table above). The module holds near 2.44 GHz and up to the fit window's top level: one tone of
 -17 dBm at the locked corners, or two tones of about -23 dBm each. It has no memory, so it gives
-equal lower and upper IM3 where the transistors differ by up to 1.8 dB (ff_hot, the model bench of
-the CI run of 18e6ace), and it does not model the frequency response away from 2.44 GHz.
+equal lower and upper IM3 where the transistors differ by up to 2.1 dB (ff_hot, the two-tone bench
+of the CI run of 672dd5c), and it does not model the frequency response away from 2.44 GHz.
 
 Output and IM3 against input power per tone, two tones at 2.42 and 2.44 GHz (`make records`, run
 of 2026-12-25 12:05 UTC, `study/records.md`): the model fitted at each corner as lines, the
