@@ -154,9 +154,11 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
        moves 0.6 % (it moved 11.7 %). The rest is the main loop's pfet source, which leaves
        saturation at ss_cold, 1.62 V, because vg_main must sit within 0.05 V of vdd there; a lower
        so_r gives it room but pushes the sink M4 into triode at ff_hot and cost 19 dB of IM3
-       improvement there (``doc/failures.md``). At ss, -40 C, 1.98 V vg_main now moves 2.1 % and
-       vg_aux 1.8 % (``doc/crossings.md``), over the 1 % target; a 1 ms ramp there settles 0.9 us
-       after the crossing, and the startup row holds at every crossing.
+       improvement there (``doc/failures.md``). At ss, -40 C, 1.98 V vg_main now moves 2.32 % and
+       vg_aux 1.38 %, and at ss, 27 C with low passives vg_aux 2.09 % (``doc/crossings.md``, run
+       of 2026-12-25 11:12 UTC), over the 1 % target (``signoff/pending``, bias_supply_movement);
+       a 1 ms ramp at ss, -40 C, 1.98 V settles 4.59 us after the crossing, and the startup row
+       holds at every crossing.
      - replica bench supply sweep; startup at the crossings (``doc/crossings.md``)
    * - P1
      - At ff, 1.8 V, 27 C the IM3 improvement is 9.0 dB (6.6 with high passives): the followers'

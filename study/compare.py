@@ -139,7 +139,7 @@ def write_md(rows, vgm, vga, started, cpu_min, hashes, path):
     lines = [
         "# Comparison: tracking follower gates against fixed gates",
         "",
-        "Not part of the IP. With lna_core, ds_out and ds_bias extracted from their layouts (cgm_ref as schematic), the two-tone pair of `benches/twotone.sp` (IM3 improvement `im3_gain_db`",
+        "Not part of the IP. With lna_core, ds_out and ds_bias extracted from their layouts with capacitance only (cgm_ref as schematic), the two-tone pair of `benches/twotone.sp` (IM3 improvement `im3_gain_db`",
         "and IIP3 `iip3_dbm`, read by `python3 -m tiltproof.twotone`) on the circuit as built, and on",
         "the same circuit with both follower gates driven from fixed voltages through ds_bias's gate",
         "filters (`study/compare_fixed.sp`); the sinks, the input stage and aux_en come from the real",

@@ -586,7 +586,7 @@ def write_md(rows, meta, hashes, path):
         "# Records on the model: output and IM3 against input power, IM3 improvement against temperature",
         "",
         "Outside CI and not part of the IP. At each point we fit the Verilog-A module (`model/lna.va`) to the",
-        "transistors with `python3 -m tiltproof.modelbench --fit-only` (lna_core, ds_out and ds_bias extracted,",
+        "transistors with `python3 -m tiltproof.modelbench --fit-only` (lna_core, ds_out and ds_bias extracted with capacitance only,",
         "cgm_ref as schematic, through `signoff sim study/records.toml fit_on|fit_off --corner C`), then run the",
         "module's two-tone transient (2.42 and 2.44 GHz, equal tones, 4 ps, reltol 1e-5, one 50 ns window",
         "after 10 ns) in ngspice, read by `tiltproof.twotone.levels`. IM3 is the worse side throughout.",

@@ -24,6 +24,19 @@ def conditions(row, corners):
     return where
 
 
+def load(path):
+    """A configuration with the files it includes: their lists joined, their tables taken whole."""
+    conf = tomllib.loads(Path(path).read_text())
+    includes = conf.pop("include", [])
+    for inc in [includes] if isinstance(includes, str) else includes:
+        for key, value in load(inc).items():
+            if isinstance(value, list):
+                conf[key] = value + conf.get(key, [])
+            else:
+                conf.setdefault(key, value)
+    return conf
+
+
 def main(argv):
     datasheet = "--datasheet" in argv
     argv = [a for a in argv if a != "--datasheet"]
@@ -32,12 +45,11 @@ def main(argv):
     if len(rows) < 3:
         sys.exit(f"results_table: {spec / 'table.md'} has no rows")
     names, specs = {}, {}
-    corners = [c["name"] for c in tomllib.loads(Path("signoff/lna.limits.toml").read_text())["corner"]]
-    for config in ("signoff/lna.limits.toml", "signoff/lna.toml"):
-        for row in tomllib.loads(Path(config).read_text()).get("spec", []):
-            names[row["about"]] = row["name"]
-            specs[row["name"]] = row
-    top = tomllib.loads(Path("signoff/lna.toml").read_text())
+    top = load("signoff/lna.toml")
+    corners = [c["name"] for c in top["corner"]]
+    for row in top.get("spec", []):
+        names[row["about"]] = row["name"]
+        specs[row["name"]] = row
     cells = [c for c in top.get("cell", []) if c.get("layout")]
     drawn = [c["name"] for c in cells]
     plain = [c for c in top["library"]["cells"] if c not in drawn]

@@ -61,7 +61,8 @@ read 6.60 dB of IM3 improvement at ff, 27 C, 1.8 V with high passives against th
 6 dB. `doc/wire.md` has the LNA's short benches and two-tone pair with the blocks' wire resistance
 beside the figures of an earlier run (the law's Mgx at 17 fingers). The verdict was SIGNOFF PASS for
 every configuration. The two-tone figures at ss_cold carry up to 1.8 dB of numerical error from the
-4 ps step (`signoff/pending`, `doc/failures.md`); no row is near its limit there.
+4 ps step (`signoff/pending`, `doc/failures.md`; `study/twotone_cost.md`, runs of 2026-12-25
+00:21 to 02:42 UTC on the circuit before the law was raised); no row is near its limit there.
 
 | Row | Limit | tt | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
@@ -88,8 +89,9 @@ every configuration. The two-tone figures at ss_cold carry up to 1.8 dB of numer
 
 The power-on row runs in two transients: the supply ramp from 0 V with no operating point at the
 solver's own steps (`benches/ramp.sp`), then the two tones at 4 ps from the ramp's node voltages at
-3 us (`benches/poweron.sp`, handed on by `tiltproof/handoff.py`). Its +9.30 dBm agrees within
-0.01 dB with one 4 ps run from the ramp on, made outside CI (`doc/failures.md`). The idle bench
+3 us (`benches/poweron.sp`, handed on by `tiltproof/handoff.py`). On the circuit of 2026-12-25
+00:30 UTC it read +9.30 dBm, within 0.01 dB of one 4 ps run from the ramp on made outside CI the
+day before (`doc/failures.md`); in the CI run above it reads +6.64 dBm. The idle bench
 hands on the same way at 7 us. The whole `.ci/run` of commit 672dd5c (the same circuit and
 figures as 8b5587e) took 21.7 minutes and 132.3 CPU-minutes on eight cores (`doc/cpu.md`).
 
@@ -134,8 +136,9 @@ specification's 6 dB and under the 12 dB design target (`signoff/pending`).
 ## The cancellation over process
 
 `doc/cancellation.md` splits the IM3 at rf_out into the input stage's part (the tank's IM3 times the
-followers' gain) and the followers' own, at tt, ss and ff and -40, 27 and 85 C (`make split`), and
-finds where each comes from (`make probe`). The input stage's IM3 is 7 to 11 dB under the
+followers' gain) and the followers' own, at tt, ss and ff and -40, 27 and 85 C (`make split`, run
+of 2026-12-25 10:35 UTC), and finds where each comes from (`make probe`, runs of 10:23 and 10:26
+UTC); the three drawn blocks are extracted with capacitance only. The input stage's IM3 is 7 to 11 dB under the
 auxiliary-off total everywhere and is mostly M1's own g3; nothing tracks it, so the auxiliary is
 aimed at the total. What moves the total with process is the main follower: at a fixed current M3
 sits on the flank of its g3, where g3/g1 is 2.6 times larger at ff than at tt. With the passives,
@@ -172,7 +175,7 @@ Each drawn block has a configuration of kind analog of its own (`signoff/lna_cor
 LVS match with its schematic, and one row on its netlist extracted with wire resistance, the
 figure on its short bench that its wires move most. `signoff/lna.toml` simulates every LNA bench
 with the three blocks extracted with capacitance only and cgm_ref as schematic, because wire
-resistance on lna_core and ds_out made one two-tone pair cost 3.2 times as much (`doc/cpu.md`);
+resistance on lna_core and ds_out made one two-tone pair cost 3.2 times as much (one pair at tt, 2026-12-25 05:30 to 05:59 UTC, `doc/cpu.md`);
 `make wire` records the LNA's benches with wire resistance beside the sign-off's figures
 (`doc/wire.md`). The coils stay lumped.
 
@@ -228,7 +231,7 @@ the list also holds the parts of the specification that are not built yet.
 | `tests/` | pytest tests of those reads; `tests/cases/` holds the inputs the project wrote |
 | `layout/` | the klayout.db script: `devices.py` (device and wiring primitives), one file a block (`lna_core.py`, `ds_out.py`, `ds_bias.py`), `draw.py`, which draws them, and a picture of each |
 | `study/` | studies and comparisons outside the sign-off: auxiliary type, auxiliary current against temperature, tracking against fixed gates, crossings, mismatch and its records at the extremes, the IM3 split and its sources, the record with wire resistance (`make wire`), and the records made on the model (`make records`) |
-| `signoff/` | configurations (the whole LNA, the crossing kept as a row, and each drawn block), the locked limits, the pending list |
+| `signoff/` | configurations (the whole LNA, the crossing kept as a row, and each drawn block), what the first two share (`lna_shared.toml`: cells, extraction, two-tone pair), the locked limits, the pending list |
 | `tests/faults/` | the planted faults, patches applied to a copy by `signoff run` |
 | `doc/` | datasheet and its plots (`plots.py`), design review, design failures, crossings, the cancellation over process, mismatch budget, CPU per bench, current paths (`paths.md`), wire resistance against the sign-off (`wire.md`) |
 | `tools/` | the generator of the results table above and of the datasheet's, `cpu_watch.py`, which records the CPU of each run of a sign-off for `doc/cpu.md`, and two reads of an extraction with wire resistance: `resistance.py` (a net's resistance from its port to each terminal) and `drops.py` (DC drops along the nets at a bench's operating point) |

@@ -1,7 +1,7 @@
 # Crossing runs
 
 Every bench of the LNA at six crossings of process, supply, temperature and passives, on the
-extracted lna_core, ds_out and ds_bias (cgm_ref as schematic), outside CI. The sign-off corners are in `signoff/lna.limits.toml`; these
+lna_core, ds_out and ds_bias extracted with capacitance only (cgm_ref as schematic), outside CI. The sign-off corners are in `signoff/lna.limits.toml`; these
 corners are in `study/crossings.toml`. The largest bias movement is the replica bench's DC supply
 sweep (`move_*_pct`) of vb1, vg_main, vg_aux, vsink, iaux and the reference's ib1 node.
 A settle time of 0 means that every bias was already within its 2 % band when VDD crossed 1.62 V.

@@ -93,7 +93,8 @@ their own rows, both planted circuit faults and both layout faults were caught, 
 configuration (`signoff/lna_crossing.toml`: ff, 27 C, 1.8 V, resistors and capacitors high) read
 6.60 dB of IM3 improvement against the specification's 6 dB. The power-on row
 runs the supply ramp at the solver's own steps and hands its node voltages on to a 4 ps two-tone
-transient (`tiltproof/handoff.py`); it agrees within 0.01 dB with one 4 ps run from the ramp on.
+transient (`tiltproof/handoff.py`); on the circuit of 2026-12-25 00:30 UTC it agreed within 0.01 dB
+with one 4 ps run from the ramp on (`doc/failures.md`).
 
 ## Curves
 
@@ -122,7 +123,8 @@ Fixed gates match the tracking bias only where they were set, and lose 7.5 to 14
 improvement elsewhere.
 
 The same comparison against temperature at each process, on the model fitted with aux_en high and
-low at each point (`make records`, run of 2026-12-25 12:05 UTC, `study/records.md`), with the
+low at each point (`make records`, run of 2026-12-25 12:05 UTC, `study/records.md`, the three drawn
+blocks extracted with capacitance only), with the
 transistors' own two-tone pairs beside it (tt, -40 C, ss_cold and ff_hot from the comparison above,
 the rest from the records' own pairs):
 
@@ -208,7 +210,8 @@ equal lower and upper IM3 where the transistors differ by up to 2.1 dB (ff_hot, 
 of the CI run of 672dd5c), and it does not model the frequency response away from 2.44 GHz.
 
 Output and IM3 against input power per tone, two tones at 2.42 and 2.44 GHz (`make records`, run
-of 2026-12-25 12:05 UTC, `study/records.md`): the model fitted at each corner as lines, the
+of 2026-12-25 12:05 UTC, `study/records.md`, extraction with capacitance only): the model fitted at
+each corner as lines, the
 transistors' own two-tone runs at tt as points. Where the two tones' peaks stay inside the fitted
 range (up to about -23 dBm per tone) the model's output agrees with the transistors' to 0.01 dB and
 its IM3 is 0.7 dB high at -40 dBm and 0.2 dB high at -30 dBm per tone. At -20 dBm per tone, past
@@ -237,7 +240,7 @@ Magic) and LVS in their own configurations, where each is extracted with wire re
 judged on one row of its own. The output stage's copies sit beside their originals in ds_out, and
 every path with RF or milliamps is a wide strap (`doc/paths.md`). Every LNA bench simulates the
 three blocks' capacitance-only extraction with cgm_ref as schematic and the coils lumped, because
-wire resistance made the two-tone pair 3.2 times as costly (`doc/cpu.md`); `doc/wire.md` gives the LNA's figures
+wire resistance made the two-tone pair 3.2 times as costly (one pair at tt, 2026-12-25 05:30 to 05:59 UTC, `doc/cpu.md`); `doc/wire.md` gives the LNA's figures
 with wire resistance beside them.
 
 ![lna_core](../layout/lna_core.png)
@@ -247,9 +250,11 @@ with wire resistance beside them.
 ## Not met or not built
 
 - The two-tone figures at ss_cold and in mismatch sample 23 carry up to 1.8 dB of numerical error
-  from the 4 ps step (3 ps reads ss_cold's IIP3 4.80 against 5.04 dBm). No row is near its limit
-  there. It stands in `signoff/pending` (`doc/failures.md`).
-- With the blocks' wire resistance (`doc/wire.md`), S21 reads about 1.1 dB lower and NF about
+  from the 4 ps step (3 ps read ss_cold's IIP3 4.80 against 5.04 dBm in `study/twotone_cost.md`,
+  runs of 2026-12-25 00:21 to 02:42 UTC on the circuit before the law was raised). No row is near
+  its limit there. It stands in `signoff/pending` (`doc/failures.md`).
+- With the blocks' wire resistance (`doc/wire.md`, run of 2026-12-25 06:58 UTC with the law's Mgx at
+  17 fingers, not rerun since), S21 reads about 1.1 dB lower and NF about
   0.85 dB higher than in the table above (10.52 dB and 4.12 dB at worst, still inside the
   specification), against design targets of 0.3 and 0.2 dB; M1's source sits 1.28 ohm from its
   pin against a 0.5 ohm target (`doc/paths.md`).
@@ -258,7 +263,7 @@ with wire resistance beside them.
   of `signoff/lna_crossing.toml`), ss, 27 C with low passives (7.40 dB) and ff, -40 C, 1.98 V
   (9.77 dB) (`doc/crossings.md`, run of 2026-12-25 11:12 UTC); `doc/cancellation.md` gives the
   causes. vg_main and vg_aux move up to 2.3 % over 1.62 to 1.98 V against a 1 % target. The worst
-  of 30 mismatch samples at tt is 7.45 dB on the extracted core against an 8 dB target, and at
+  of 30 mismatch samples at tt is 7.45 dB on the core extracted with capacitance only, against an 8 dB target, and at
   the ff, 27 C crossing with high passives 13 of 30 samples fall under 6 dB (worst 4.74 dB; `study/mismatch_records.md`, run
   of 2026-12-25 12:05 UTC; ss_cold and ff_hot keep 10.94 and 10.99 dB). The replica ratio errs by
   1.87 % at ff_hot against a 1 % target.

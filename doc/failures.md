@@ -406,7 +406,8 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
 - Cause: its twotone bench named the deck but not the read that the sign-off's bench runs after
   it (`post = "python3 -m tiltproof.twotone ..."`).
 - Fix: the same post line as `signoff/lna.toml`'s twotone bench; the row then reads 5.54 dB on
-  the cells of that day, as the crossing run did.
+  the cells of that day, as the crossing run did. Both configurations now take the cells, their
+  extraction and the twotone bench from one file, `signoff/lna_shared.toml`, so they can't part.
 
 ## One-tone fit refused at ff and -40 C, and off past the knee
 - Seen: the record of 2026-12-24 refused the fit at ff, 1.98 V, -40 C (0.50 % of gain change over
