@@ -39,7 +39,7 @@ study:
 compare:
 	$(PYTHON) study/compare.py
 
-# every bench at six process, supply and temperature crossings (outside CI, about 20 CPU-minutes)
+# every bench at seven process, supply and temperature crossings (outside CI, about 20 CPU-minutes)
 .PHONY: crossings
 crossings:
 	$(PYTHON) study/crossings.py
@@ -64,6 +64,11 @@ wire:
 .PHONY: split
 split:
 	$(PYTHON) study/split.py
+
+# IM3 improvement and auxiliary current at each process, -40/27/85 C and 1.62/1.8/1.98 V (outside CI)
+.PHONY: grid
+grid:
+	$(PYTHON) study/grid.py
 
 # M1 driven by its own terminal voltages, and g3 of M1 and M3 alone (outside CI)
 .PHONY: probe

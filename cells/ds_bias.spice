@@ -69,24 +69,29 @@ XQb vss pgs pgs_b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XQt vss pgs pgt vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * AUXILIARY CURRENT LAW: the cancellation wants more auxiliary current as temperature rises
-* (the weak-inversion g3 per ampere falls), so the trim units mirror Mgx, which runs V0 = 14 uA x
-* 4.7 kohm under its diode Mga: exp(-V0/n Ut) gives 0.68 and 1.25 times the 27 C current at -40
-* and 85 C; Vt cancels between Mga and Mgx, so process moves it little
+* (the weak-inversion g3 per ampere falls), so the trim units mirror Mgx, which runs V0 under its
+* diode Mga: I ~ exp(-V0/n Ut). V0 is a seventh of Mv1's Vgs, taken off a chain of seven equal poly
+* bars, so it falls with temperature (0.54 and 1.46 times the 27 C current at -40 and 85 C) and the
+* poly corner cancels in the ratio; a V0 from a current through one resistor moved the current
+* -27/+38 % with the passives at -40 C. Vt cancels between Mga and Mgx
 XPga1 gax pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; 4 units into Mga
 XPga2 gax pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XPga3 gax pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XPga4 gax pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf1 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; 8 units through Rg set V0
-XPgf2 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf3 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf4 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf5 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf6 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf7 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XPgf8 gfx pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XMga ga ga vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32   ; IC about 0.2
-XMgx pgt ga xg vss sky130_fd_pr__nfet_01v8 w=168 l=2 nf=21 ad=25.52 as=25.52 pd=182.38 ps=182.38   ; sets the auxiliary current: 1.75 uA a trim unit in M5c at tt, 27 C; 17 fingers left the ff, 27 C crossing with high passives at 5.5 dB
-XRg xg vss vss sky130_fd_pr__res_high_po w=1 l=13   ; 4.7 kohm
+XMgx pgt ga xg vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=15 ad=18.23 as=18.23 pd=130.3 ps=130.3   ; sets the auxiliary current: 1.74 uA a trim unit in M5c at tt, 27 C
+* law reference: Mv2 follows Mv1's drain and holds Mv1's Vgs across the chain (a two-device loop)
+XPv lv pgs_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; one unit biases Mv1
+XMv1 lv xv vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16   ; weak inversion, Vgs about 0.4 V and -0.8 mV/K; lvt: ff gets a little more current, as its cancellation wants
+XMv2 vdd lv xv vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=4.64 pd=33 ps=33   ; about 28 uA into the chain; lvt keeps lv 0.49 V under vdd at ss, -40 C, 1.62 V
+XCv lv vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; 0.5 pF dominant pole: 0.05 pF rang 50 to 80 %
+XRv1 xv xv1 vss sky130_fd_pr__res_high_po w=1 l=5   ; seven equal bars, about 2 kohm each
+XRv2 xv1 xv2 vss sky130_fd_pr__res_high_po w=1 l=5
+XRv3 xv2 xv3 vss sky130_fd_pr__res_high_po w=1 l=5
+XRv4 xv3 xv4 vss sky130_fd_pr__res_high_po w=1 l=5
+XRv5 xv4 xv5 vss sky130_fd_pr__res_high_po w=1 l=5
+XRv6 xv5 xg vss sky130_fd_pr__res_high_po w=1 l=5
+XRg xg vss vss sky130_fd_pr__res_high_po w=1 l=5   ; V0 about 60 mV at tt, 27 C
 XPt1 ptx pgt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; diode of the trim units
 
 * AUXILIARY CURRENT: (4 + code) Ispec units, nominal code 100
@@ -125,7 +130,6 @@ XK3_2 vsink vpk p3x vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as
 XK3_3 vsink vpk p3x vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
 XK3_4 vsink vpk p3x vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
 XKga ga vpk gax vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XKgf xg vpk gfx vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XKt pgt vpk ptx vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKu0 u0 vpk c0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XKu1 u1 vpk c1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -9,8 +9,8 @@ def ds_bias():
     # sizes that may still change with the netlist
     MP1_W = 48                   # vb1 mirror, in 4 um fingers as Mp0 and Mp2
     MP3_W, MP3_NF = 94.4, 14     # sink-gate mirror, four of them
-    MGX_W, MGX_NF = 168, 21      # law device
-    RG_L = 13                    # law resistor
+    MGX_W, MGX_NF = 120, 15      # law device
+    CHAIN, CHAIN_L = 7, 5        # law reference: equal poly bars from xv to vss, xg on the last
     MGM_W, MGM_NF = 96, 12       # main-loop sense device
     MP4_W, MP4_NF = 16, 2        # main-loop load
 
@@ -32,7 +32,7 @@ def ds_bias():
         (0.42, 0.15, ["vga_i", "vss"], ["en_b"])], False, False, False)
 
     # ISPEC, LAW AND TRIM UNITS: one array of 64 um2 units in two rows, dummies at the ends
-    groups = [(("gfx", "pgs_b"), 8), (("c0", "pgt"), 4), (("c3", "pgt"), 4), (("gax", "pgs_b"), 4),
+    groups = [(("lv", "pgs_b"), 1), (("c0", "pgt"), 4), (("c3", "pgt"), 4), (("gax", "pgs_b"), 4),
               (("pcx", "pgs"), 4), (("pdx", "pgs_b"), 4), (("c2", "pgt"), 2), (("pbx", "pgs"), 1),
               (("pax", "pgs"), 1), (("pqx", "pgs"), 1), (("ptx", "pgt"), 1), (("c1", "pgt"), 1)]
     order = interleave(groups)
@@ -42,7 +42,7 @@ def ds_bias():
     # their cascodes, lvt, the two lvt diodes and the two start-up clamps
     casc = [("na", "pax", 2, 1), ("pgs", "pbx", 2, 1), ("nq", "pqx", 2, 1), ("pgt", "ptx", 2, 1),
             ("u1", "c1", 2, 1), ("u2", "c2", 4, 1), ("u0", "c0", 8, 1), ("u3", "c3", 8, 1),
-            ("ga", "gax", 8, 1), ("xg", "gfx", 8, 2), ("nc", "pcx", 8, 1), ("pgs_b", "pdx", 8, 1)]
+            ("ga", "gax", 8, 1), ("nc", "pcx", 8, 1), ("pgs_b", "pdx", 8, 1)]
     rows["casc_p"] = ([(w, 0.5, *fingers(d, "vpk", s, n)) for d, s, w, n in casc]
                       + [(10, 0.5, *fingers("vsink", "vpk", "p3x", 4 * 16)),
                          (1, 2, ["vpk", "vdd"], ["vpk"]), (0.84, 2, ["vpc", "vdd"], ["vpc"]),
@@ -52,6 +52,10 @@ def ds_bias():
     rows["law_n"] = (dummy_ends([(10, 2, *fingers("ga", "ga", "vss", 8)),
                                  (finger(MGX_W, MGX_NF), 2, *fingers("pgt", "ga", "xg", MGX_NF))],
                                 "vss"), False, False, False)
+    # law reference: Mv1 beside its follower Mv2, lvt
+    rows["lawref_n"] = (dummy_ends([(10, 2, *fingers("lv", "xv", "vss", 4)),
+                                    (8, 0.5, *fingers("vdd", "lv", "xv", 4))], "vss"),
+                        False, True, False)
     # Ispec pair: Ma between the halves of Mb, 20 um fingers
     mb = fingers("pgs", "na", "xr", 8)
     rows["ispec_n"] = (dummy_ends([(20, 4, *mb), (20, 4, ["na", "vss", "na"], ["na", "na"]),
@@ -99,11 +103,11 @@ def ds_bias():
     # Two stacks of rows face a channel of met3 columns: every track and band runs in met2 to
     # its net's column on its own side, and a net on both sides joins its two columns by a met4
     # bridge.  The capacitors sit over the rows, each top plate on a met4 stub to its column.
-    left = ["pins_n", "pins_p", "units_a", "units_b", "mp3_p", "casc_p", "law_n", "ispec_n",
-            "misc_n"]
+    left = ["pins_n", "pins_p", "units_a", "units_b", "mp3_p", "casc_p", "law_n", "lawref_n",
+            "ispec_n", "misc_n"]
     right = ["mirror_n", "mirror_p", "pair_n", "casc_n", "load_p", "ota_p", "mgm_n"]
     assert sorted(left + right) == sorted(rows)
-    caps = {"L": [("so_k", 10), ("vb1", 20), ("vcas", 30)],
+    caps = {"L": [("so_k", 10), ("lv", 16), ("vb1", 20), ("vcas", 30)],
             "R": [("vg_aux", 22), ("vga_i", 22), ("vg_main", 22), ("vgm_i", 22)]}
     res = [("vdd", "vcas", 0.35, 54),
            ("vgm_i", "vg_main", 0.35, 54), ("vga_i", "vg_aux", 0.35, 54)]
@@ -164,7 +168,7 @@ def ds_bias():
             tops[side] = y
 
         # RESISTORS on the lower stack: the 54 um ones folded in two bars joined at the top,
-        # both terminals below, each on a met2 stub of its own height; Rg beyond them
+        # both terminals below, each on a met2 stub of its own height; the law's chain beyond them
         side = "L" if tops["L"] < tops["R"] else "R"
         sgn = -1 if side == "L" else 1
         rx = xl - 4.0 if side == "L" else xr + 4.0
@@ -182,14 +186,23 @@ def ds_bias():
                     join = h[1]
                 else:
                     b.box("met1", min(h[1][0], join[0]), h[1][1], max(h[1][2], join[2]), h[1][3])
-        xg = rx - 8 * 2.4 - 1.0 if side == "L" else rx + 8 * 2.4
-        h = res_poly(b, xg, ry + 5.6, 1.0, RG_L, "high")
-        for net, (h1, h2, h3, h4) in zip(("xg", "vss"), h):
+        # the chain: bars turn at alternate ends; xv and xg leave from the bottom heads on
+        # stubs of two heights, vss from the last bar's top
+        heads = []
+        for i in range(CHAIN):
+            x = rx - 8 * 2.4 - 1.0 - i * 2.4 if side == "L" else rx + 8 * 2.4 + i * 2.4
+            h = res_poly(b, x, ry + 5.6, 1.0, CHAIN_L, "high")
+            heads.append(h if i % 2 == 0 else h[::-1])      # (the n_i end, the n_i+1 end)
+        for i in range(CHAIN - 1):
+            a, c = heads[i][1], heads[i + 1][0]
+            b.box("met1", min(a[0], c[0]), a[1], max(a[2], c[2]), a[3])
+        for net, (h1, h2, h3, h4), dy in (("xv", heads[0][0], 0.25), ("xg", heads[-1][0], 1.15),
+                                          ("vss", heads[-1][1], 0.25)):
             c = (h1 + h3) / 2
-            stack(b, c - 0.25, h2 + 0.25, c + 0.25, h2 + 0.65, "met1", "met2")
-            stubs.append((side, net, h2 + 0.25, h2 + 0.65, c, "met2"))
-        ry2 = ry + max(1.4 * 3 + 4.32 + 27, 5.6 + 4.32 + RG_L) + 1.5
-        far = rx + sgn * (8 * 2.4 + 3.0)
+            stack(b, c - 0.25, h2 + dy, c + 0.25, h2 + dy + 0.4, "met1", "met2")
+            stubs.append((side, net, h2 + dy, h2 + dy + 0.4, c, "met2"))
+        ry2 = ry + max(1.4 * 3 + 4.32 + 27, 5.6 + 4.32 + CHAIN_L) + 1.5
+        far = rx + sgn * (8 * 2.4 + (CHAIN - 1) * 2.4 + 1.0 + 2.0)
         ring = (min(rx - 1.5 * sgn, far), ry - 1.5, max(rx - 1.5 * sgn, far), ry2)
         ptap_ring(b, *ring)
         bottom = (ring[0] - 0.41, ring[1] - 0.41, ring[2] + 0.41, ring[1])

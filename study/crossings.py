@@ -18,6 +18,7 @@ JOBS = 3
 CROSSINGS = {
     "ss_hot_lv": "ss, 85 C, 1.62 V, res/cap high",
     "ff_hot_lv": "ff, 85 C, 1.62 V, res/cap low",
+    "ff_cold_lv": "ff, -40 C, 1.62 V, res/cap low",
     "ff_cold_hv": "ff, -40 C, 1.98 V, res/cap low",
     "ss_cold_hv": "ss, -40 C, 1.98 V, res/cap high",
     "ss_rclow": "ss, 27 C, 1.8 V, res/cap low",
@@ -104,7 +105,7 @@ def write_doc(results, started, cpu_min, hashes):
     lines = [
         "# Crossing runs",
         "",
-        "Every bench of the LNA at six crossings of process, supply, temperature and passives, on the",
+        "Every bench of the LNA at seven crossings of process, supply, temperature and passives, on the",
         "lna_core, ds_out and ds_bias extracted with capacitance only (cgm_ref as schematic), outside CI. The sign-off corners are in `signoff/lna.limits.toml`; these",
         "corners are in `study/crossings.toml`. The largest bias movement is the replica bench's DC supply",
         "sweep (`move_*_pct`) of vb1, vg_main, vg_aux, vsink, iaux and the reference's ib1 node.",
