@@ -36,7 +36,7 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - The copy M5c has its drain on vdd like M5, its gate on the same filtered node, and its
        source held at the replica of ``so`` by an OTA loop; the loop's inputs are lifted by
        matched pfet followers. The bench reads I5/I6 with ammeters on M5's and M6's own pins, since
-       extraction renames devices: 0.12 % at tt and 1.83 % at ff_hot (clean-clone CI run). The planted
+       extraction renames devices: 0.12 % at tt and 1.86 % at ff_hot (clean-clone CI run). The planted
        fault aux_copy_diode, the copy wired as a diode, is caught by this row.
      - row replica_ratio (bench replica, .op, every corner)
    * - R3
@@ -55,7 +55,7 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - serious
      - Output-stage replica at 1:2.5, one instance a finger, drains matched; the Ispec cell's
        devices were enlarged after a first mismatch run moved the main follower's current by
-       up to 40 %. The worst of 30 samples keeps 6.7 dB.
+       up to 40 %. The worst of 30 samples at tt keeps 7.98 dB.
      - row im3_improvement_mismatch (30 samples)
    * - R6
      - With VDD ending at exactly 1.62 V, a measured crossing may never fire.
@@ -155,10 +155,10 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
        saturation at ss_cold, 1.62 V, because vg_main must sit within 0.05 V of vdd there; a lower
        so_r gives it room but pushes the sink M4 into triode at ff_hot and cost 19 dB of IM3
        improvement there (``doc/failures.md``). At ss, -40 C, 1.98 V vg_main now moves 2.32 % and
-       vg_aux 1.38 %, and at ss, 27 C with low passives vg_aux 2.09 % (``doc/crossings.md``, run
-       of 2026-12-25 11:12 UTC), over the 1 % target (``signoff/pending``, bias_supply_movement);
-       a 1 ms ramp at ss, -40 C, 1.98 V settles 4.59 us after the crossing, and the startup row
-       holds at every crossing.
+       vg_aux 2.04 %, and at ss, 27 C with low passives vg_aux 2.46 % (``doc/crossings.md``, run
+       of 2026-12-26 02:08 UTC), over the 1 % target (``signoff/pending``, bias_supply_movement);
+       a 1 ms ramp settles 4.58 us after the crossing there and 8.39 us at ss, 27 C with low
+       passives, and the startup row holds at every crossing.
      - replica bench supply sweep; startup at the crossings (``doc/crossings.md``)
    * - P1
      - At ff, 1.8 V, 27 C the IM3 improvement is 9.0 dB (6.6 with high passives): the followers'
@@ -169,14 +169,17 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
        under the total at every point, so every improvement above that comes from the auxiliary
        aimed at the total; M1's own g3 is 82 to 88 % of the stage's nonlinear current, and the
        followers' load on the tank is not it. What moves with process is the main follower (M3 at
-       a fixed current on the flank of its g3: g3/g1 four times larger at ff than at ss), and with
-       the passives the law's poly resistor (-21 % of auxiliary current at high passives). The
-       law was raised 24 % (Mgx 21 fingers): every locked corner and crossing holds 6 dB, the
-       crossing at 6.60 dB; the 12 dB target is missed at two crossings and four of the nine
-       points, listed in ``signoff/pending`` with what would mend it. With mismatch, 13 of 30
-       samples at that crossing fall under 6 dB (worst 4.74 dB); ss_cold and ff_hot keep 10.9 dB.
+       a fixed current on the flank of its g3: g3/g1 four times larger at ff than at ss). The
+       law's reference no longer follows the poly corner (P2): ``make grid`` reads at least 7.34 dB
+       over process, temperature, supply and both passives crossings, and the 12 dB target is
+       missed at 12 of its 33 points (``signoff/pending``). The mismatch records predate P2.
      - row im3_improvement_ff_rchigh (``signoff/lna_crossing.toml``); ``make split``; ``make probe``;
-       ``make mismatch-records`` (``study/mismatch_records.md``)
+       ``make grid``; ``make mismatch-records`` (``study/mismatch_records.md``)
+   * - P2
+     - ff, -40 C, low passives, 1.62 V: the auxiliary over-cancelled, 2.87 dB of IM3 improvement.
+     - serious
+     - V0 is now a seventh of an lvt Vgs across equal poly bars, free of the poly corner: 9.17 dB.
+     - row im3_improvement_ff_cold; ``make grid``
    * - T1
      - The power-on run needed about 73 CPU-minutes at 4 ps from the ramp on and could not finish
        in its 45 minutes, so function_poweron had no figure and CI took about 80 minutes; the idle

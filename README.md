@@ -9,7 +9,8 @@ Their third-order currents have opposite signs, so the auxiliary cancels the mai
 the auxiliary follower that sits at the same drain, gate and source voltages, so the auxiliary
 carries a set multiple of the copy's current whatever threshold and mobility do. The copy's current
 follows the law that the cancellation needs: it rises with temperature, because the weak-inversion
-g3 per ampere falls (0.7 and 1.25 times its 27 C value at -40 and 85 C). The main follower's sink
+g3 per ampere falls (0.54 and 1.46 times its 27 C value at -40 and 85 C), and it takes that law from
+a ratio of poly resistors and a Vgs, so the passives' corner does not move it. The main follower's sink
 comes from a specific-current cell, so the main follower keeps its overdrive over process and
 temperature.
 
@@ -31,7 +32,7 @@ temperature.
 | cell | ports | contents |
 |---|---|---|
 | `cgm_ref` | vdd vss ib1 ib2 | cascoded beta multiplier (K = 4, res_high_po) with start-up; two 20 uA outputs |
-| `ds_bias` | vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k | M1 replica, cascode gate, Ispec cell with cascoded mirrors on a buffered rail (pgs_b) and start-up clamps, the auxiliary current's temperature law, the sink's 0.33 mA (vsink) and the trim current (iaux) sent to ds_out, the two replica loops (Mgm holds so_r; the OTA holds s5c at so_k) and the gate filters, 3-bit trim, enable (drawn) |
+| `ds_bias` | vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k | M1 replica, cascode gate, Ispec cell with cascoded mirrors on a buffered rail (pgs_b) and start-up clamps, the auxiliary current's temperature law with its reference (an lvt Vgs across a chain of equal poly bars), the sink's 0.33 mA (vsink) and the trim current (iaux) sent to ds_out, the two replica loops (Mgm holds so_r; the OTA holds s5c at so_k) and the gate filters, 3-bit trim, enable (drawn) |
 | `lna_core` | vdd vss in src tank vb1 vcas | Cin, Rb1, Cex, Rg1 (M1's gate resistance), M1, M2, C1, Rt (drawn) |
 | `ds_out` | vdd vss tank out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k vdd_aux vdd_rep | Cc3, Cc5, Rg3, Rg5, M3 and its copy M3c in two isolated p-wells, M4 with M4c and the diode Md4 on one source strap, M5 (drains on vdd_aux) beside its copy M5c (drains on vdd_rep), M6 with M6c and the diode Md6 on one strap, the tap Rks from so at M5's sources to so_k, Cout (drawn) |
 | `lna_top` | rf_in rf_out aux_en trim2 trim1 trim0 vdd vss | the four cells and the coils; ties vdd_aux and vdd_rep to vdd |
@@ -49,51 +50,55 @@ ds_bias, so there is no RTL, no OpenROAD flow, no Icarus reset test and no logic
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 8b5587e
-with an empty HOME, on 2026-12-25 from 12:06 to 12:55 UTC (its `spec/table.md` and
+Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 5ba12c8
+with an empty HOME, on 2026-12-26 from 02:36 to 03:41 UTC (its `spec/table.md` and
 `spec/values.csv`, turned into this table by `tools/results_table.py`). lna_core, ds_out and
 ds_bias are simulated from their extracted layouts (capacitance only) and cgm_ref from its
 schematic (the Netlists column); signoff's status reads "on the schematic" because cgm_ref has no
 layout. The model rows come from the Verilog-A model fitted at each corner. The three block
 configurations passed DRC, LVS and their own rows on their extraction with wire resistance, and
 the two planted circuit faults and the two layout faults were caught. `signoff/lna_crossing.toml`
-read 6.60 dB of IM3 improvement at ff, 27 C, 1.8 V with high passives against the specification's
-6 dB. `doc/wire.md` has the LNA's short benches and two-tone pair with the blocks' wire resistance
-beside the figures of an earlier run (the law's Mgx at 17 fingers). The verdict was SIGNOFF PASS for
+read 9.16 dB of IM3 improvement at ff, 27 C, 1.8 V with high passives, and 9.17, 10.58 and 18.66 dB
+at ff, -40 C with low passives at 1.62, 1.8 and 1.98 V, against the specification's 6 dB.
+`doc/wire.md` has the LNA's short benches and two-tone pair with the blocks' wire resistance beside
+the figures of an earlier run (an earlier law: Mgx at 17 fingers, V0 from one poly resistor). The
+model rows' worst, 1.90 dB at ff_hot, is 0.1 dB inside its 2 dB limit. The verdict was SIGNOFF PASS for
 every configuration. The two-tone figures at ss_cold carry up to 1.8 dB of numerical error from the
 4 ps step (`signoff/pending`, `doc/failures.md`; `study/twotone_cost.md`, runs of 2026-12-25
 00:21 to 02:42 UTC on the circuit before the law was raised); no row is near its limit there.
 
 | Row | Limit | tt | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
-| s21: S21 at 2.44 GHz | at least 9 | 13.26 | 11.654 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 4.489 | 4.4894 | dBm | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 13.67 | 13.669 | dB | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 7.448 to 19.15 | 7.448 | dB | tt sample 7 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 2.937 | 3.2331 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -23.82 | -17.38 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| power: supply power at typical | at most 30 | 26.89 | 26.887 | mW | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.1232 | 1.6534 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 1.952 | 3.0004 | us | ss_cold tramp=1e-06 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.089 | 1.0663 |  | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 3.497e-05 | 3.4969e-05 | mV | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 13.27 | 11.631 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | 6.639 | 6.6393 | dBm | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 4.489 | 4.4894 | dBm | tt | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 13.67 | 13.669 | dB | tt | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | at most 3 | 0.1224 | 1.8744 | % | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | at most 20 | 4.235 | 5.1474 | % | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.4607 | dB | ss_cold temp=85 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | at least 9 | 13.26 | 11.643 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1 to K9, fitted up to the level where the gain has moved 1 % (the sweep extended to -13 dBm at most), from the model bench, bounded by the IIP3 limit | at least -8 | 4.652 | 4.6255 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| s21: S21 at 2.44 GHz | at least 9 | 13.26 | 11.646 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 4.332 | 4.0967 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 13.36 | 13.355 | dB | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 7.978 to 18.83 | 7.9775 | dB | tt sample 12 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 2.938 | 3.2377 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -23.82 | -17.379 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| power: supply power at typical | at most 30 | 26.93 | 26.926 | mW | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.1186 | 1.902 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 1.687 | 2.8094 | us | ss_cold tramp=1e-06 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.089 | 1.0662 |  | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 3.08e-05 | 3.0795e-05 | mV | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 13.27 | 11.62 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | 6.444 | 6.4438 | dBm | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 4.332 | 4.0967 | dBm | ss_cold | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 13.36 | 13.355 | dB | tt | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | at most 3 | 0.1213 | 1.864 | % | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| loop_stability: overshoot of the step responses of the two replica loops and the law's reference loop (20 % is a phase margin near 48 degrees) | at most 20 | 4.197 | 5.5812 | % | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.4469 | dB | ss_cold temp=85 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | at least 9 | 13.26 | 11.634 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1 to K9, fitted up to the level where the gain has moved 1 % (the sweep extended to -13 dBm at most), from the model bench, bounded by the IIP3 limit | at least -8 | 4.492 | 3.8315 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
 
 The power-on row runs in two transients: the supply ramp from 0 V with no operating point at the
 solver's own steps (`benches/ramp.sp`), then the two tones at 4 ps from the ramp's node voltages at
 3 us (`benches/poweron.sp`, handed on by `tiltproof/handoff.py`). On the circuit of 2026-12-25
 00:30 UTC it read +9.30 dBm, within 0.01 dB of one 4 ps run from the ramp on made outside CI the
-day before (`doc/failures.md`); in the CI run above it reads +6.64 dBm. The idle bench
-hands on the same way at 7 us. The whole `.ci/run` of commit 672dd5c (the same circuit and
-figures as 8b5587e) took 21.7 minutes and 132.3 CPU-minutes on eight cores (`doc/cpu.md`).
+day before (`doc/failures.md`); in the CI run above it reads +6.44 dBm. The idle bench
+hands on the same way at 7 us. The whole `.ci/run` of commit 672dd5c (an earlier law) took 21.7
+minutes and 132.3 CPU-minutes on eight cores with nothing else running (`doc/cpu.md`); the run of
+5ba12c8 above took 64.7 minutes and 289.4 CPU-minutes while three study runs shared the cores, so
+its time says nothing of CI's own cost.
 
 ## Model and production IIP3
 
@@ -112,24 +117,25 @@ one-tone estimate against the transistors' two-tone IIP3 at every locked corner 
 
 A comparison, not part of the IP (`make compare`, `study/compare.py`): the two-tone pair on the
 circuit as built, and on the same circuit with both follower gates driven from fixed voltages
-equal to their tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0372 V) through the same
-filters, as published designs bias them. Run of 2026-12-25 13:01 UTC, lna_core,
+equal to their tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0379 V) through the same
+filters, as published designs bias them. Run of 2026-12-26 02:08 UTC, lna_core,
 ds_out and ds_bias extracted (capacitance only), cgm_ref as schematic (`study/compare.md` has the
 cell hashes).
 
 | condition | IM3 improvement, tracking (dB) | IM3 improvement, fixed gates (dB) | IIP3, tracking (dBm) | IIP3, fixed gates (dBm) |
 |---|---|---|---|---|
-| tt, -40 C | 12.13 | 4.65 | 3.32 | -0.69 |
-| tt, 27 C | 13.67 | 13.84 | 4.49 | 4.56 |
-| tt, 85 C | 19.08 | 7.72 | 6.98 | 1.71 |
-| ss_cold | 15.38 | 3.49 | 4.96 | -1.43 |
-| ff_hot | 18.70 | 4.08 | 6.41 | 0.86 |
+| tt, -40 C | 16.83 | 4.73 | 5.66 | -0.65 |
+| tt, 27 C | 13.36 | 13.50 | 4.33 | 4.39 |
+| tt, 85 C | 19.86 | 7.65 | 7.38 | 1.68 |
+| ss_cold | 13.66 | 3.55 | 4.10 | -1.40 |
+| ff_hot | 20.20 | 3.93 | 7.16 | 0.78 |
 
-At these five conditions the tracking bias keeps at least 12.1 dB and is ahead of fixed gates by
-7.5 to 14.6 dB away from the point where they were set; there the two agree within 0.2 dB. Between
-them the tracking bias gives less: 6.60 dB at the ff crossing with high passives, 27 C, and 7.40 dB
-at the ss crossing with low passives (`doc/crossings.md`, run of 2026-12-25 11:12 UTC), above the
-specification's 6 dB and under the 12 dB design target (`signoff/pending`).
+At these five conditions the tracking bias keeps at least 13.4 dB and is ahead of fixed gates by
+10.1 to 16.3 dB away from the point where they were set; there the two agree within 0.2 dB. Between
+them the tracking bias gives less: 8.37 dB at ff, 27 C, 1.98 V and 9.17 dB at ff, -40 C, 1.62 V with
+low passives, and 7.34 dB at the ff crossing with high passives at 1.98 V (`study/grid.md`, run of
+2026-12-26 02:09 UTC), above the specification's 6 dB and under the 12 dB design target
+(`signoff/pending`).
 
 ![compare](study/compare.png)
 
@@ -137,16 +143,22 @@ specification's 6 dB and under the 12 dB design target (`signoff/pending`).
 
 `doc/cancellation.md` splits the IM3 at rf_out into the input stage's part (the tank's IM3 times the
 followers' gain) and the followers' own, at tt, ss and ff and -40, 27 and 85 C (`make split`, run
-of 2026-12-25 10:35 UTC), and finds where each comes from (`make probe`, runs of 10:23 and 10:26
-UTC); the three drawn blocks are extracted with capacitance only. The input stage's IM3 is 7 to 11 dB under the
-auxiliary-off total everywhere and is mostly M1's own g3; nothing tracks it, so the auxiliary is
-aimed at the total. What moves the total with process is the main follower: at a fixed current M3
-sits on the flank of its g3, where g3/g1 is 2.6 times larger at ff than at tt. With the passives,
-the law's poly resistor moves the auxiliary current by about a fifth. The law now runs 24 % higher
-than before (Mgx of 21 fingers), which holds every locked corner and crossing above the
-specification's 6 dB; the crossing ff, 27 C, 1.8 V with high passives, the least, is the row of
-`signoff/lna_crossing.toml`. The design target of 12 dB is not reached everywhere
-(`signoff/pending`).
+of 2026-12-25 10:35 UTC, on the previous law), and finds where each comes from (`make probe`, runs
+of 10:23 and 10:26 UTC); the three drawn blocks are extracted with capacitance only. The input
+stage's IM3 is 7 to 11 dB under the auxiliary-off total everywhere and is mostly M1's own g3; nothing
+tracks it, so the auxiliary is aimed at the total. What moves the total with process is the main
+follower: at a fixed current M3 sits on the flank of its g3, where g3/g1 is 2.6 times larger at ff
+than at tt, and at ff, -40 C near its g3 zero, where its IM3 follows its Vds and so the supply.
+
+The law's V0 is a seventh of an lvt Vgs across seven equal poly bars, so the passives' corner
+cancels in the ratio; taken from a current through one poly resistor it moved the auxiliary current
+by -27 and +38 % with the passives at -40 C and over-cancelled at ff, -40 C with low passives (2.87
+dB at 1.62 V). `make grid` (`study/grid.md`, run of 2026-12-26 02:09 UTC) reads the IM3 improvement at each
+process with its passives at -40, 27 and 85 C and 1.62, 1.8 and 1.98 V, and at both crossings of
+passives against transistors: at least 7.34 dB (ff, 27 C, high passives, 1.98 V), and at least
+8.37 dB where the passives are paired as in the sign-off. `signoff/lna_crossing.toml` keeps ff,
+-40 C with low passives at all three supplies and ff, 27 C, 1.8 V with high passives as rows. The
+design target of 12 dB is missed at 12 of the 33 points (`signoff/pending`).
 
 ![split](study/split.png)
 
@@ -183,7 +195,7 @@ resistance on lna_core and ds_out made one two-tone pair cost 3.2 times as much 
 |---|---|---|---|
 | lna_core | noise figure of the core with its coils into the followers' input, at most 5 dB | M1 and M2 as 50 shared 3 um fingers, M1's gate contacted at both ends, src and tank on met3 and met4 straps across the row with the src pin at mid-row | M1 and M2 share their drain-source strips |
 | ds_out | the auxiliary follower's current against 2.5 times its copy's, within 3 % | M3 and M3c in two isolated p-wells side by side, M4 with M4c and Md4, M5 with M5c, M6 with M6c and Md6, Cout as four MIM units; vdd, so and vss on met3 and met4 straps | each original and its copy interleaved in one row of unit fingers on one source strap; the tap so_k on M5's source strips |
-| ds_bias | auxiliary loop offset at most 1.5 mV, driving the output stage | 124 devices in two stacks of rows either side of a met3 channel, wide source tracks where a rail feeds a mirror | Ispec, law and trim units in one array with end dummies; OTA pair and followers in common centroid |
+| ds_bias | auxiliary loop offset at most 1.5 mV, driving the output stage | 125 devices in two stacks of rows either side of a met3 channel, wide source tracks where a rail feeds a mirror | Ispec, law and trim units in one array with end dummies; OTA pair and followers in common centroid |
 
 ![lna_core](layout/lna_core.png)
 ![ds_out](layout/ds_out.png)
@@ -198,12 +210,14 @@ circuit at typical, every bench, with its figures printed:
     make tt
 
 Records outside CI, each writing its table into the project: `make compare` (tracking against
-fixed gates), `make crossings` (every bench at six process, supply and temperature crossings,
+fixed gates), `make crossings` (every bench at seven process, supply and temperature crossings,
 `doc/crossings.md`), `make wire` (the short benches and a two-tone pair at three corners with the
 drawn blocks extracted with wire resistance, beside capacitance only, `doc/wire.md`), `make records` (output and IM3 against input power, and IM3 improvement
 against temperature, on the model fitted at each corner, and the one-tone estimate against the
 transistors' two-tone IIP3 at every locked corner and crossing, `study/records.md`),
-`make mismatch-records` (30 mismatch samples of the two-tone pair at ss_cold, ff_hot and the ff,
+`make grid` (the IM3 improvement and the auxiliary current at each process with its passives, at
+-40, 27 and 85 C and 1.62, 1.8 and 1.98 V, and at the two crossings of passives against transistors,
+`study/grid.md`), `make mismatch-records` (30 mismatch samples of the two-tone pair at ss_cold, ff_hot and the ff,
 27 C crossing with high passives, `study/mismatch_records.md`), `make split` and `make probe` (the
 IM3 split and its sources, `doc/cancellation.md`), `make plots` (the
 datasheet's curves), `make twotone-cost` and `make bench-cost` (what the two-tone pair, the idle
@@ -230,7 +244,7 @@ the list also holds the parts of the specification that are not built yet.
 | `model/` | `lna.va`, the Verilog-A model, and `check.sp`, its own check deck |
 | `tests/` | pytest tests of those reads; `tests/cases/` holds the inputs the project wrote |
 | `layout/` | the klayout.db script: `devices.py` (device and wiring primitives), one file a block (`lna_core.py`, `ds_out.py`, `ds_bias.py`), `draw.py`, which draws them, and a picture of each |
-| `study/` | studies and comparisons outside the sign-off: auxiliary type, auxiliary current against temperature, tracking against fixed gates, crossings, mismatch and its records at the extremes, the IM3 split and its sources, the record with wire resistance (`make wire`), and the records made on the model (`make records`) |
+| `study/` | studies and comparisons outside the sign-off: auxiliary type, auxiliary current against temperature, tracking against fixed gates, crossings, mismatch and its records at the extremes, the IM3 split and its sources, the IM3 improvement over process, temperature and supply (`make grid`), the record with wire resistance (`make wire`), and the records made on the model (`make records`) |
 | `signoff/` | configurations (the whole LNA, the crossing kept as a row, and each drawn block), what the first two share (`lna_shared.toml`: cells, extraction, two-tone pair), the locked limits, the pending list |
 | `tests/faults/` | the planted faults, patches applied to a copy by `signoff run` |
 | `doc/` | datasheet and its plots (`plots.py`), design review, design failures, crossings, the cancellation over process, mismatch budget, CPU per bench, current paths (`paths.md`), wire resistance against the sign-off (`wire.md`) |

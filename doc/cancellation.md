@@ -1,8 +1,12 @@
 # The cancellation over process
 
-Why the IM3 improvement moves with process, where the input stage's IM3 comes from, and what was
-changed. Studies outside CI: `study/split.py` (the split at nine points), `study/probe.py` (M1 driven
-by its own terminal voltages, and g3 of M1 and M3 alone), both through `study/split.toml`.
+Why the IM3 improvement moves with process, supply and passives, where the input stage's IM3 comes
+from, and how the auxiliary's law follows it. Studies outside CI: `study/split.py` (the split at nine
+points), `study/probe.py` (M1 driven by its own terminal voltages, and g3 of M1 and M3 alone), both
+through `study/split.toml`, and `study/grid.py` (the IM3 improvement over process, temperature and
+supply, `study/grid.md`). The split and probe runs are of the circuit whose law took V0 from one
+resistor (commit b696e02); the input stage's parts and the followers' auxiliary-off levels do not
+depend on the law, the followers' residues with the auxiliary on do.
 
 ## The split
 
@@ -97,47 +101,48 @@ That is the cause, and it is not mended here: holding M3 there takes a new bias 
 the offset that neither the poly corner nor the threshold moves, and 28 % more current at ff,
 about 3.8 mW) and a redrawn ds_bias. `signoff/pending` lists it.
 
-## The crossings: the law's poly resistor
+## The law's reference
 
-The law runs Mgx 66 mV (the Ispec current through Rg, res_high_po) under its diode, so the current
-goes as exp(-V0/nUt) with V0 proportional to the poly's sheet: the replica bench reads 28.9 uA at ff,
-27 C and 22.7 uA with high passives (-21 %), 1.8 V (`signoff sim study/split.toml replica`, 2026-12-25
-09:40 UTC, Mgx of 17 fingers). The crossing with high passives is the point that needs the most
-(followers at ff) and gets 21 % less. The law's temperature slope comes from the same V0 over nUt,
-so a resistor of smaller corner spread does not help unless the slope is kept: n-diffusion
-(+-7 %) has a temperature coefficient of 1.42e-3/K against the poly's 0.51e-3/K, which makes V0
-nearly proportional to T and takes the slope away.
+The law runs Mgx V0 under its diode Mga, so the auxiliary current goes as exp(-V0/nUt). V0 used to
+be the Ispec current through one res_high_po bar. Its slope over temperature and its spread with
+the poly corner then came from the same V0/nUt: the auxiliary current at -40 C, 1.8 V went from
+22.1 uA with typical passives to 16.2 uA with high and 30.7 uA with low ones, and at 27 C it rose
+63 % from high to low, while the current that nulls the IM3 rises 9 % (ff) to 16 % (ss) from high
+to low passives (runs by hand on 2026-12-26 between 00:38 and 01:20 UTC on the circuit of commit
+b696e02, the replica bench and the two-tone pair with the tank saved, not kept). At ff, -40 C with
+low passives the main follower also sits near its g3 zero, so the followers' own IM3 follows M3's
+Vds and so the supply (9 dB more with M3's drains alone at 1.98 V on a 1.62 V supply, schematic):
+the nulling current went from 17.8 to 23.3 uA over 1.62 to 1.98 V against a flat 30.5 to 30.8 uA,
+and the rows of `signoff/lna_crossing.toml` read 2.87 and 4.59 dB at 1.62 and 1.8 V (run of
+2026-12-26 01:46 UTC).
 
-## What was changed
+V0 is now a seventh of Mv1's Vgs: Mv1, an lvt nfet in weak inversion on one Ispec unit, and its
+follower Mv2 hold that Vgs across a chain of seven equal res_high_po bars, and Mgx's source sits on
+the last tap. The poly corner cancels in the ratio, the Vgs falls 0.8 mV/K, which gives the law
+0.54 and 1.46 times its 27 C current at -40 and 85 C (schematic, tt), and the lvt threshold gives ff
+about 8 % more current than tt and ss about 8 % less, as the cancellation wants. The two devices form a loop with one
+high-impedance node, lv; Cv (0.5 pF) there is its dominant pole, and the loops bench steps Mv1's
+current and reads xv (row loop_stability). Mgx has 15 fingers. V0 no longer follows the Ispec
+current, so the law keeps that current's rise with the supply and Mgx's own drain-voltage effect:
+the auxiliary current rises 11 to 19 % from 1.62 to 1.98 V (`study/grid.md`), where it moved -5 to
++5 % before (the hand runs above); vg_aux moves up to 2.5 % and a 1 ms ramp at ss, 27 C with low passives settles 8.39 us
+after the crossing (`doc/crossings.md`, run of 2026-12-26 02:08 UTC), inside the 10 us row.
 
-Mgx went from 17 to 21 fingers: 1.6 uA a trim unit at tt, 27 C instead of 1.3 (+24 %), so the
-auxiliary sits nearer the total's null at ff, 27 C and with high passives, and further from it at
-tt and ss, 27 C. The two-tone pair on the drawn blocks (ds_bias drawn with 21 fingers), run by
-hand on 2026-12-25 between 09:50 and 10:27 UTC (`signoff sim ... split|twotone --corner C`):
-
-| condition | Mgx 17 fingers | 20 | 21 |
-|---|---|---|---|
-| tt | 17.51 | 14.49 | 13.67 |
-| ss_cold | 12.15 | 14.52 | 15.38 |
-| ff_hot | 14.69 | 17.66 | 18.69 |
-| ff, 27 C, 1.8 V, passives high | 5.54 | 6.34 | 6.60 |
-| ss, 27 C, 1.8 V, passives low | 9.66 | 7.86 | 7.40 |
-| ff, -40 C, 1.98 V, passives low | 13.59 | | 9.77 |
-| ss, 85 C, 1.62 V, passives high | 12.13 | | 15.37 |
-| ff, 85 C, 1.62 V, passives low | 20.89 | | 15.57 |
-| ss, -40 C, 1.98 V, passives high | 26.81 | | 19.48 |
-
-(17 fingers: the sign-off and `doc/crossings.md` of 2026-12-25 07:24 UTC.) Every locked corner and
-crossing now holds the specification's 6 dB; the least is the crossing with high passives at 6.60
-dB, now a row of its own (`signoff/lna_crossing.toml`). The design target of 12 dB is missed at that
-crossing, at ss with low passives (7.40), at ff, -40 C with low passives (9.77) and, of the nine
-points, at ff -40 / 27 C and ss -40 / 27 C (8.1 to 11.2 dB).
-
-With mismatch (`study/mismatch_records.md`, run of 2026-12-25 12:05 UTC, 30 samples each) ss_cold
-and ff_hot keep 10.94 and 10.99 dB at worst, but at the crossing with high passives 13 of 30 samples
-fall under 6 dB (worst 4.74 dB): its 0.6 dB of margin does not cover the spread (`doc/mismatch.md`).
-The clean-clone CI run of 8b5587e read the same nominal figures at the locked corners (13.67, 15.38
-and 18.69 dB) and 6.60 dB on the crossing's row.
+`make grid` runs the two-tone pair and the replica bench at each process with the passives the
+sign-off pairs it with, at -40, 27 and 85 C and 1.62, 1.8 and 1.98 V, and at both crossings of
+passives against transistors, 33 points (`study/grid.md`, run of 2026-12-26 02:09 UTC). The least
+improvement is 7.34 dB, at ff, 27 C, 1.98 V with high passives; of the points with paired passives
+the least is 8.37 dB (ff, 27 C, 1.98 V), and ff, -40 C reads 9.17, 10.58 and 18.66 dB at 1.62, 1.8
+and 1.98 V. On the previous law the same points went down to 2.87 dB (ff, -40 C, 1.62 V), 4.76 dB
+(ss, 27 C, low passives, 1.98 V) and 5.17 dB (ff, 27 C, high passives, 1.98 V), in the hand runs
+named above. The 12 dB design target is missed at 12 of the 33 points, all at ff or at 1.98 V. The
+current that nulls the IM3 falls with the supply at tt and ss and rises with it at ff (from 1.62 to
+1.98 V, 33.3 to 27.3 uA at tt, 27 C and 17.8 to 23.3 uA at ff, -40 C in the hand runs), which no
+single supply law follows, and ff at 27 C wants about 1.8 times tt's current, which no law of
+temperature gives (P1, V2); the law takes the middle of both. With mismatch, 2 of 30 samples at
+ff, 27 C, 1.8 V with high passives fall under 6 dB (5.15 and 5.60 dB about a nominal 9.16 dB;
+`signoff sim study/mismatch_records.toml twotone --corner ff_rchigh`, run of 2026-12-26 03:23 to
+04:12 UTC), where 13 of 30 did on the previous law (`doc/mismatch.md`).
 
 ## Tried and not kept
 

@@ -58,7 +58,7 @@ high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, from `signoff run signoff/lna.toml` as
-`.ci/run` ran it on a clean clone (commit 8b5587e, 2026-12-25 12:06 to 12:55 UTC, an empty HOME), turned into this table by
+`.ci/run` ran it on a clean clone (commit 5ba12c8, 2026-12-26 02:36 to 03:41 UTC, an empty HOME), turned into this table by
 `python3 tools/results_table.py --datasheet`. Min and Max are over the corners (and samples) the
 row runs at; Typ is the value at tt. lna_core, ds_out and ds_bias are simulated from their extracted
 layouts (capacitance only) and cgm_ref from its schematic (the Source column). signoff's status says "on the
@@ -67,31 +67,32 @@ trim code 100 with aux_en high unless said.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| s21: S21 at 2.44 GHz | tt, ss_cold, ff_hot | 11.654 | 13.26 | 13.262 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| iip3: IIP3 from a two-tone transient at -30 dBm per tone | tt, ss_cold, ff_hot | 4.4894 | 4.489 | 6.4057 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | tt, ss_cold, ff_hot | 13.669 | 13.67 | 18.695 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | 30 mismatch samples at tt | 7.448 | 7.448 to 19.15 | 19.146 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | 2.9369 | 2.937 | 3.2331 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| s11: S11, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | -23.819 | -23.82 | -17.38 | at most -6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| power: supply power at typical | tt | 26.887 | 26.89 | 26.887 | at most 30 | mW | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.11688 | 0.1232 | 1.6534 | at most 2 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | tt, ss_cold, ff_hot; tramp 1e-06 s, 0.001 s | 0 | 0 to 1.952 | 3.0004 | at most 10 | us | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | tt, ss_cold, ff_hot | 1.0663 | 1.089 | 1.1102 | at least 1 |  | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.2461e-05 | 3.497e-05 | 3.4969e-05 | at most 1 | mV | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | tt, ss_cold, ff_hot | 11.631 | 13.27 | 13.267 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | tt | 6.6393 | 6.639 | 6.6393 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| iip3_stretch: stretch: IIP3 at least -3 dBm | tt, ss_cold, ff_hot | 4.4894 | 4.489 | 6.4057 | at least -3 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
-| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | tt | 13.669 | 13.67 | 13.669 | at least 10 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
-| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | tt, ss_cold, ff_hot | 0.12244 | 0.1224 | 1.8744 | at most 3 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| loop_stability: overshoot of the two replica loops' step responses (20 % is a phase margin near 48 degrees) | tt, ss_cold, ff_hot | 0 | 4.235 | 5.1474 | at most 20 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | ss_cold; temp 85 C | 4.4607 |  | 4.4607 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | tt, ss_cold, ff_hot | 11.643 | 13.26 | 13.264 | at least 9 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1 to K9, fitted up to the level where the gain has moved 1 % (the sweep extended to -13 dBm at most), from the model bench, bounded by the IIP3 limit | tt, ss_cold, ff_hot | 4.6255 | 4.652 | 7.9416 | at least -8 | dBm | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| s21: S21 at 2.44 GHz | tt, ss_cold, ff_hot | 11.646 | 13.26 | 13.261 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | tt, ss_cold, ff_hot | 4.0967 | 4.332 | 7.1631 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | tt, ss_cold, ff_hot | 13.355 | 13.36 | 20.203 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | 30 mismatch samples at tt | 7.9775 | 7.978 to 18.83 | 18.826 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | 2.9381 | 2.938 | 3.2377 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| s11: S11, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | -23.819 | -23.82 | -17.379 | at most -6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| power: supply power at typical | tt | 26.926 | 26.93 | 26.926 | at most 30 | mW | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.11858 | 0.1186 | 1.902 | at most 2 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | tt, ss_cold, ff_hot; tramp 1e-06 s, 0.001 s | 0 | 0 to 1.687 | 2.8094 | at most 10 | us | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | tt, ss_cold, ff_hot | 1.0662 | 1.089 | 1.1103 | at least 1 |  | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.381e-05 | 3.08e-05 | 3.0795e-05 | at most 1 | mV | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | tt, ss_cold, ff_hot | 11.62 | 13.27 | 13.267 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | tt | 6.4438 | 6.444 | 6.4438 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | tt, ss_cold, ff_hot | 4.0967 | 4.332 | 7.1631 | at least -3 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | tt | 13.355 | 13.36 | 13.355 | at least 10 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
+| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | tt, ss_cold, ff_hot | 0.12131 | 0.1213 | 1.864 | at most 3 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| loop_stability: overshoot of the step responses of the two replica loops and the law's reference loop (20 % is a phase margin near 48 degrees) | tt, ss_cold, ff_hot | 0.12471 | 4.197 | 5.5812 | at most 20 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | ss_cold; temp 85 C | 4.4469 |  | 4.4469 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | tt, ss_cold, ff_hot | 11.634 | 13.26 | 13.264 | at least 9 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1 to K9, fitted up to the level where the gain has moved 1 % (the sweep extended to -13 dBm at most), from the model bench, bounded by the IIP3 limit | tt, ss_cold, ff_hot | 3.8315 | 4.492 | 8.8854 | at least -8 | dBm | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 
 The verdict of that run was SIGNOFF PASS. The three block configurations passed DRC, LVS and
 their own rows, both planted circuit faults and both layout faults were caught, and the crossing
-configuration (`signoff/lna_crossing.toml`: ff, 27 C, 1.8 V, resistors and capacitors high) read
-6.60 dB of IM3 improvement against the specification's 6 dB. The power-on row
+configuration (`signoff/lna_crossing.toml`) read 9.16 dB of IM3 improvement at ff, 27 C, 1.8 V
+with resistors and capacitors high, and 9.17, 10.58 and 18.66 dB at ff, -40 C with them low at
+1.62, 1.8 and 1.98 V, against the specification's 6 dB. The power-on row
 runs the supply ramp at the solver's own steps and hands its node voltages on to a 4 ps two-tone
 transient (`tiltproof/handoff.py`); on the circuit of 2026-12-25 00:30 UTC it agreed within 0.01 dB
 with one 4 ps run from the ramp on (`doc/failures.md`).
@@ -108,25 +109,25 @@ from the runs that `doc/plots/README.md` names.
 
 The comparison (`make compare`, not part of the IP) runs the two-tone pair on the circuit as
 built and on the same circuit with both follower gates driven from fixed voltages equal to their
-tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0372 V), as published designs bias them (run
-of 2026-12-25 13:01 UTC, the three drawn blocks extracted with capacitance only, `study/compare.md`).
+tt 27 C operating point (vg_main 1.4822 V, vg_aux 1.0379 V), as published designs bias them (run
+of 2026-12-26 02:08 UTC, the three drawn blocks extracted with capacitance only, `study/compare.md`).
 
 | condition | IM3 improvement, tracking (dB) | IM3 improvement, fixed gates (dB) | IIP3, tracking (dBm) | IIP3, fixed gates (dBm) |
 |---|---|---|---|---|
-| tt, -40 C | 12.13 | 4.65 | 3.32 | -0.69 |
-| tt, 27 C | 13.67 | 13.84 | 4.49 | 4.56 |
-| tt, 85 C | 19.08 | 7.72 | 6.98 | 1.71 |
-| ss_cold | 15.38 | 3.49 | 4.96 | -1.43 |
-| ff_hot | 18.70 | 4.08 | 6.41 | 0.86 |
+| tt, -40 C | 16.83 | 4.73 | 5.66 | -0.65 |
+| tt, 27 C | 13.36 | 13.50 | 4.33 | 4.39 |
+| tt, 85 C | 19.86 | 7.65 | 7.38 | 1.68 |
+| ss_cold | 13.66 | 3.55 | 4.10 | -1.40 |
+| ff_hot | 20.20 | 3.93 | 7.16 | 0.78 |
 
-Fixed gates match the tracking bias only where they were set, and lose 7.5 to 14.6 dB of
+Fixed gates match the tracking bias only where they were set, and lose 10.1 to 16.3 dB of
 improvement elsewhere.
 
 The same comparison against temperature at each process, on the model fitted with aux_en high and
 low at each point (`make records`, run of 2026-12-25 12:05 UTC, `study/records.md`, the three drawn
-blocks extracted with capacitance only), with the
-transistors' own two-tone pairs beside it (tt, -40 C, ss_cold and ff_hot from the comparison above,
-the rest from the records' own pairs):
+blocks extracted with capacitance only), with the transistors' own two-tone pairs beside it. This
+record is of the previous law, whose V0 came from one poly resistor, and has not been rerun on the
+present one:
 
 | process, supply, passives | temp (C) | improvement, model (dB) | improvement, transistors (dB) | fixed gates, transistors (dB) |
 |---|---|---|---|---|
@@ -134,12 +135,14 @@ the rest from the records' own pairs):
 | ss, 1.62 V, high | -40 / 27 / 85 | 15.4 / 19.2 / 14.2 | 15.4 / 18.2 / 15.4 | 3.5 / - / - |
 | ff, 1.98 V, low | -40 / 27 / 85 | 8.6 / 10.8 / 23.3 | 9.8 / 9.4 / 18.7 | - / - / 4.1 |
 
-The improvement is lowest at ff, 27 C and -40 C (9.4 and 9.8 dB on the transistors), points
-between the sign-off corners, and at the crossing of ff with high passives at 27 C (6.60 dB in
-`doc/crossings.md`, run of 2026-12-25 11:12 UTC, and the row of `signoff/lna_crossing.toml`). All
-hold the specification's 6 dB; the 12 dB design target is missed there (`signoff/pending`,
-`doc/cancellation.md`). The model's improvement is 4.6 dB above the transistors' at ff, 85 C,
-where the transistors' two IM3 sides differ most.
+On the present law the transistors' improvement over process, temperature and supply
+(`make grid`, `study/grid.md`, run of 2026-12-26 02:09 UTC) is least at ff, 27 C, 1.98 V: 8.37 dB with
+the low passives ff is signed off with, 7.34 dB with high passives. It is 9.17 dB at ff, -40 C,
+1.62 V with low passives, and 9.16 dB at the crossing of ff with high passives at 27 C, 1.8 V, the
+row of `signoff/lna_crossing.toml` (`doc/crossings.md`, run of 2026-12-26 02:08 UTC). All hold the
+specification's 6 dB; the 12 dB design target is missed at 12 of the grid's 33 points
+(`signoff/pending`, `doc/cancellation.md`). In the record above the model's improvement is 4.6 dB
+above the transistors' at ff, 85 C, where the transistors' two IM3 sides differ most.
 
 ![records_temp](../study/records_temp.png)
 
@@ -169,23 +172,24 @@ moves less than 0.05 dB even at -13 dBm (a cubic part above about +9 dBm IIP3).
 The model bench (`python3 -m tiltproof.modelbench`, in `signoff/lna.toml`) makes this sweep on the
 transistors at each corner, fits it, and runs the fitted Verilog-A model and the transistors
 through the same two-tone transient at -30 dBm per tone. From the clean-clone CI run of
-commit 8b5587e, 2026-12-25 12:06 to 12:55 UTC (lna_core, ds_out and ds_bias extracted with
+commit 5ba12c8, 2026-12-26 02:36 to 03:41 UTC (lna_core, ds_out and ds_bias extracted with
 capacitance only, cgm_ref schematic; every figure below comes from the model bench's
-`model_params.txt` and printed figures). At all three corners the sweep stopped at -17 dBm and the
-fit took its ten levels.
+`model_params.txt` and printed figures). At all three corners the sweep stopped at -17 dBm; the
+fit took its ten levels at tt and ff_hot and nine at ss_cold, whose gain had moved 1 % by -18 dBm.
 
 | corner | K1 | K3 (V^-2) | K5 (V^-4) | one-tone IIP3, K1 to K9 (dBm) | K1 and K3 alone (dBm) | model two-tone IIP3 (dBm) | transistor two-tone IIP3 (dBm) | one-tone less transistors (dB) | model less transistors (dB) | NF at 2.44 GHz, model / transistors (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.374 + 4.618j | -12.38 + 37.88j | -1289 - 41370j | +4.65 | +2.47 | +4.37 | +4.49 | +0.16 | -0.12 | 2.90 / 2.90 |
-| ss_cold | 3.246 + 2.499j | -5.85 - 21.27j | -15442 + 15551j | +4.63 | +4.54 | +5.08 | +4.96 | -0.33 | +0.12 | 3.04 / 3.04 |
-| ff_hot | -0.934 + 4.287j | 9.10 + 9.71j | -1439 - 34981j | +7.94 | +6.63 | +8.06 | +6.41 | +1.54 | +1.65 | 3.02 / 3.02 |
+| tt | 1.314 + 4.413j | -10.86 + 34.29j | -1088 - 33825j | +4.49 | +2.32 | +4.21 | +4.33 | +0.16 | -0.12 | 2.90 / 2.90 |
+| ss_cold | 3.025 + 2.328j | -6.92 - 22.04j | -10487 + 17346j | +3.83 | +3.43 | +4.34 | +4.10 | -0.27 | +0.24 | 3.04 / 3.04 |
+| ff_hot | -0.914 + 4.194j | 7.19 + 12.45j | -728 - 33444j | +8.89 | +6.00 | +9.07 | +7.16 | +1.72 | +1.90 | 3.02 / 3.02 |
 
-Both the one-tone estimate and the model stay within the specification's 2 dB at every corner.
-The error is largest at ff_hot, where the transistors' lower and upper IM3 differ most and a
-memoryless model gives both sides equal. The fit window follows the part, so the level plan was
-not set by refitting these corners; the estimate at the six crossings and the nine points of
-`make records` is in `study/records.md` (within 1.54 dB of the two-tone IIP3 at every locked corner
-and crossing, run of 2026-12-25 12:05 UTC). The bench took 207 to 244 CPU-s a corner in the clean-clone CI
+Both the one-tone estimate and the model stay within the specification's 2 dB at every corner,
+the model by 0.1 dB at ff_hot. The error is largest there, where the transistors' lower and upper
+IM3 differ most (by 2.25 dB) and a memoryless model gives both sides equal. The fit window follows
+the part, so the level plan was not set by refitting these corners; the estimate at the six
+crossings and the nine points of `make records` is in `study/records.md` (within 1.54 dB of the
+two-tone IIP3 at every locked corner and crossing, run of 2026-12-25 12:05 UTC on the previous
+law, not rerun since). The bench took 207 to 244 CPU-s a corner in the clean-clone CI
 run of commit 672dd5c (`doc/cpu.md`), two ngspice runs at once for most of it.
 
 ![onetone](plots/onetone.png)
@@ -203,17 +207,17 @@ a 50 ohm output. Nothing is fitted inside the module.
 
 The model bench writes the parameters it fitted at each corner to `model_params.txt` in its run
 folder, with the fit's K7 and K9 as a comment: the module carries K1, K3 and K5 only, which moves
-its two-tone IIP3 from the one-tone estimate by -0.29, +0.45 and +0.12 dB at tt, ss_cold and ff_hot
+its two-tone IIP3 from the one-tone estimate by -0.28, +0.51 and +0.18 dB at tt, ss_cold and ff_hot
 (the table above). The module holds near 2.44 GHz and up to the fit window's top level: one tone of
 -17 dBm at the locked corners, or two tones of about -23 dBm each. It has no memory, so it gives
-equal lower and upper IM3 where the transistors differ by up to 2.1 dB (ff_hot, the two-tone bench
-of the CI run of 672dd5c), and it does not model the frequency response away from 2.44 GHz.
+equal lower and upper IM3 where the transistors differ by up to 2.25 dB (ff_hot, the two-tone bench
+of the CI run of 5ba12c8), and it does not model the frequency response away from 2.44 GHz.
 
 Output and IM3 against input power per tone, two tones at 2.42 and 2.44 GHz (`make records`, run
-of 2026-12-25 12:05 UTC, `study/records.md`, extraction with capacitance only): the model fitted at
-each corner as lines, the
-transistors' own two-tone runs at tt as points. Where the two tones' peaks stay inside the fitted
-range (up to about -23 dBm per tone) the model's output agrees with the transistors' to 0.01 dB and
+of 2026-12-25 12:05 UTC on the previous law, `study/records.md`, extraction with capacitance only):
+the model fitted at each corner as lines, the transistors' own two-tone runs at tt as points.
+Where the two tones' peaks stay inside the fitted range (up to about -23 dBm per tone) the model's
+output agrees with the transistors' to 0.01 dB and
 its IM3 is 0.7 dB high at -40 dBm and 0.2 dB high at -30 dBm per tone. At -20 dBm per tone, past
 the window, its IM3 is 4.2 dB low. By -10 dBm the polynomial, extrapolated, is 16 dB above the
 compressing transistors, so the model must not be used for blockers above about -23 dBm per tone.
@@ -223,9 +227,9 @@ compressing transistors, so the model must not be used for blockers above about 
 ## Trim and enable
 
 The auxiliary current is (4 + code) units of the temperature-law current. The nominal code 100
-gives 8 units: the replica bench of the CI run above read 14.0 uA of trim current at tt, 27 C (so
-about 1.75 uA a unit), 13.7 uA in the auxiliary's copy and 34.3 uA in the auxiliary, which carries
-2.5 times its copy (6.7 and 16.7 uA at ss_cold, 21.5 and 54.9 uA at ff_hot). One code step is
+gives 8 units: the replica bench of the CI run above read 14.2 uA of trim current at tt, 27 C (so
+about 1.78 uA a unit), 13.9 uA in the auxiliary's copy and 34.8 uA in the auxiliary, which carries
+2.5 times its copy (6.2 and 15.3 uA at ss_cold, 22.6 and 57.7 uA at ff_hot). One code step is
 12.5 % of the nominal current, and codes 000 to 111 span 50 % to 138 % of it. Every row of this
 sheet holds at code 100, so no part needs trimming. The trim remains for characterisation and for a
 process that moves the cancellation point further than the sign-off corners.
@@ -253,17 +257,22 @@ with wire resistance beside them.
   from the 4 ps step (3 ps read ss_cold's IIP3 4.80 against 5.04 dBm in `study/twotone_cost.md`,
   runs of 2026-12-25 00:21 to 02:42 UTC on the circuit before the law was raised). No row is near
   its limit there. It stands in `signoff/pending` (`doc/failures.md`).
-- With the blocks' wire resistance (`doc/wire.md`, run of 2026-12-25 06:58 UTC with the law's Mgx at
-  17 fingers, not rerun since), S21 reads about 1.1 dB lower and NF about
-  0.85 dB higher than in the table above (10.52 dB and 4.12 dB at worst, still inside the
-  specification), against design targets of 0.3 and 0.2 dB; M1's source sits 1.28 ohm from its
-  pin against a 0.5 ohm target (`doc/paths.md`).
-- The IM3 improvement holds the specification's 6 dB at every locked corner and crossing, but the
-  design target of 12 dB is missed at ff, 27 C, 1.8 V with high passives (6.60 dB, kept as the row
-  of `signoff/lna_crossing.toml`), ss, 27 C with low passives (7.40 dB) and ff, -40 C, 1.98 V
-  (9.77 dB) (`doc/crossings.md`, run of 2026-12-25 11:12 UTC); `doc/cancellation.md` gives the
-  causes. vg_main and vg_aux move up to 2.3 % over 1.62 to 1.98 V against a 1 % target. The worst
-  of 30 mismatch samples at tt is 7.45 dB on the core extracted with capacitance only, against an 8 dB target, and at
-  the ff, 27 C crossing with high passives 13 of 30 samples fall under 6 dB (worst 4.74 dB; `study/mismatch_records.md`, run
-  of 2026-12-25 12:05 UTC; ss_cold and ff_hot keep 10.94 and 10.99 dB). The replica ratio errs by
-  1.87 % at ff_hot against a 1 % target.
+- With the blocks' wire resistance (`doc/wire.md`, run of 2026-12-25 06:58 UTC on an earlier law,
+  not rerun since), S21 reads about 1.1 dB lower and NF about 0.85 dB higher than in the table
+  above (10.52 dB and 4.12 dB at worst, still inside the specification), against design targets of
+  0.3 and 0.2 dB; M1's source sits 1.28 ohm from its pin against a 0.5 ohm target (`doc/paths.md`).
+- The IM3 improvement holds the specification's 6 dB at every process, temperature and supply and
+  at both crossings of passives against transistors (`study/grid.md`, run of 2026-12-26 02:09 UTC:
+  least 7.34 dB at ff, 27 C, 1.98 V with high passives, 8.37 dB with ff's own low passives), but
+  the design target of 12 dB is missed at 12 of those 33 points; `doc/cancellation.md` gives the
+  causes. vg_main and vg_aux move up to 2.5 % over 1.62 to 1.98 V against a 1 % target
+  (`doc/crossings.md`, run of 2026-12-26 02:08 UTC), and the auxiliary current rises 11 to 19 %
+  (`study/grid.md`); a 1 ms ramp at ss, 27 C with low passives settles 8.39 us after the crossing,
+  inside the 10 us row.
+- Mismatch: the worst of 30 samples at tt is 7.98 dB on the core extracted with capacitance only,
+  against an 8 dB target. Away from typical, mismatch can take a part under the specification's
+  6 dB: at ff, 27 C, 1.8 V with high passives (nominal 9.16 dB) 2 of 30 samples read 5.15 and
+  5.60 dB (`signoff sim study/mismatch_records.toml twotone --corner ff_rchigh`, run of 2026-12-26
+  03:23 to 04:12 UTC; 13 of 30 on the previous law, `study/mismatch_records.md`). The records at
+  ss_cold and ff_hot are of the previous law and have not been rerun.
+- The replica ratio errs by 1.86 % at ff_hot against a 1 % target.

@@ -455,4 +455,31 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   ff wants more auxiliary current, `doc/cancellation.md`), and the samples spread it by -1.9 to
   +2.5 dB, as at the other corners.
 - Fix: none yet; it needs the cancellation at that crossing raised toward the 12 dB target. Listed
-  in `signoff/pending` (mismatch_targets, cancellation_over_process).
+  in `signoff/pending` (mismatch_targets, cancellation_over_process). With the law's reference from
+  a Vgs (below) the nominal there is 9.16 dB and 2 of 30 samples fall under 6 dB (5.15 and 5.60 dB,
+  `signoff sim study/mismatch_records.toml twotone --corner ff_rchigh`, run of 2026-12-26 03:23 to
+  04:12 UTC).
+
+## Auxiliary over-cancelling at ff, -40 C with low passives, under 1.98 V
+- Seen: the crossing rows of `signoff/lna_crossing.toml` at ff, -40 C, resistors and capacitors low,
+  code 100 read 2.87, 4.59 and 9.77 dB of IM3 improvement at 1.62, 1.8 and 1.98 V (run of
+  2026-12-26 01:46 UTC), under the specification's 6 dB below 1.98 V. No sign-off corner or earlier
+  crossing put ff at -40 C under 1.98 V with its own low passives.
+- Cause: two things. The law took V0 from the Ispec current through one poly resistor, so the poly
+  corner moved the auxiliary current at -40 C, 1.8 V from 22.1 uA with typical passives to 16.2 uA
+  with high and 30.7 uA with low ones, and by 63 % from high to low at 27 C, while the current
+  that nulls the IM3 moves 9 % (ff) to 16 % (ss) from high to low passives at 27 C. And at ff, -40 C the main follower sits near its g3 zero, so its own IM3 follows its
+  Vds: with M3's drains alone moved to 1.98 V at a 1.62 V supply (schematic), the followers' own
+  IM3 rose 9 dB, and the nulling current went from 17.8 to 23.3 uA over 1.62 to 1.98 V against a
+  flat 30.5 to 30.8 uA. More sink current made it worse (31 uA more at 1.62 V took the nulling
+  current down to 14.3 uA), so the sink's own 8 % rise with the supply was not the cause.
+- Fix: V0 is now a seventh of an lvt Vgs (Mv1 in weak inversion, held by the follower Mv2 across a
+  chain of seven equal res_high_po bars), so the poly corner cancels in the ratio and the Vgs's
+  -0.8 mV/K gives the slope (0.54 and 1.46 times the 27 C current at -40 and 85 C, schematic). Mgx
+  went to 15 fingers. Without a capacitor on lv the two-device loop oscillated at tens of MHz;
+  0.05 pF overshot 48 to 80 % and 0.5 pF (Cv) leaves it under 1 %, now read by the loops bench.
+  A first chain of 13 bars gave V0 too small a slope; with an svt follower the bias unit's cascode
+  had 23 to 30 mV left at 1.62 V, so the unit now drives lv directly. The crossing rows now read
+  9.17, 10.58 and 18.66 dB (clean-clone CI run of 5ba12c8), and `make grid` at least 7.34 dB over
+  process, temperature, supply and both passives crossings (`study/grid.md`, run of 2026-12-26 02:09
+  UTC). The law now rises 11 to 19 % with the supply, which V0 had offset before.
