@@ -8,7 +8,7 @@ the output (derivative superposition). Both follower gates come from replicas: t
 copy sits at the auxiliary's own drain, gate and source voltages and carries a current that rises
 with temperature as the cancellation needs, and the main follower's sink comes from a
 specific-current cell. The cancellation therefore holds over process, supply and temperature
-without per-part trim, where a fixed gate voltage loses it.
+without per-part trim for the nominal part, where a fixed gate voltage loses it.
 
 ## Block diagram
 
@@ -51,6 +51,9 @@ clocked logic.
 | source and load impedance | | 50 | | ohm |
 | gate coil Lg, degeneration Ls, tank coil Lt (off core, Q 10) | | 6.8, 0.85, 1.7 | | nH |
 | supply ramp, power-on to settled biases | 1 us | | 1 ms | |
+
+vdd must be decoupled to vss at the block: the tank coil, C1 and the followers' drains return to
+it, the block has no decoupling of its own, and every figure in this sheet is with an ideal supply.
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
 high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
@@ -231,8 +234,10 @@ gives 8 units: the replica bench of the CI run above read 14.2 uA of trim curren
 about 1.78 uA a unit), 13.9 uA in the auxiliary's copy and 34.8 uA in the auxiliary, which carries
 2.5 times its copy (6.2 and 15.3 uA at ss_cold, 22.6 and 57.7 uA at ff_hot). One code step is
 12.5 % of the nominal current, and codes 000 to 111 span 50 % to 138 % of it. Every row of this
-sheet holds at code 100, so no part needs trimming. The trim remains for characterisation and for a
-process that moves the cancellation point further than the sign-off corners.
+sheet holds at code 100 without trimming (the mismatch row at typical). Away from typical, mismatch
+can take a part's IM3 improvement under 6 dB (Not met). The trim remains for such parts, for
+characterisation, and for a process that moves the cancellation point further than the sign-off
+corners.
 
 With aux_en low the auxiliary follower's current and its sink are parked off and the main follower
 keeps its current. The IM3 improvement rows compare the two states.
