@@ -70,6 +70,11 @@ split:
 grid:
 	$(PYTHON) study/grid.py
 
+# the model bench at the same points (outside CI)
+.PHONY: grid-model
+grid-model:
+	$(PYTHON) study/grid.py --bench model --jobs 3
+
 # M1 driven by its own terminal voltages, and g3 of M1 and M3 alone (outside CI)
 .PHONY: probe
 probe:

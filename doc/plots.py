@@ -157,6 +157,8 @@ def plot_onetone(plt, sweep):
     x = np.linspace(0, a[n - 1] ** 2 * 1.05, 200)
     gfit = (k.k1 + 3 / 4 * k.k3 * x + 5 / 8 * k.k5 * x ** 2 + 35 / 64 * k.k7 * x ** 3
             + 63 / 128 * k.k9 * x ** 4)
+    k1, k3, k5 = onetone.module(k)
+    gmod = k1 + 3 / 4 * k3 * x + 5 / 8 * k5 * x ** 2
     # the sweep sits in spec/BENCH/CORNER of its run folder
     run, bench, corner = sweep.parents[3], sweep.parent.parent.name, sweep.parent.name
     title = f"{bench} bench, {corner}, {stamp(sweep)}, run {run.name}; {netlists(run)}"
@@ -165,8 +167,11 @@ def plot_onetone(plt, sweep):
     am.plot(a ** 2 * 1e3, 20 * np.log10(np.abs(g)), "o", ms=4, label="transistor sweep, 2.44 GHz")
     am.plot(x * 1e3, 20 * np.log10(np.abs(gfit)), "-", lw=1,
             label=f"fit K1 to K9 over the lowest {n} levels, rms {100 * k.rms:.3g} %")
+    am.plot(x * 1e3, 20 * np.log10(np.abs(gmod)), "--", lw=1,
+            label="module K1, K3, K5, held at -30 dBm per tone")
     ap.plot(a ** 2 * 1e3, np.angle(g, deg=True), "o", ms=4)
     ap.plot(x * 1e3, np.angle(gfit, deg=True), "-", lw=1)
+    ap.plot(x * 1e3, np.angle(gmod, deg=True), "--", lw=1)
     am.set_ylabel("|G| (dB)")
     ap.set_ylabel("phase of G (deg)")
     ap.set_xlabel("A$^2$ (10$^{-3}$ V$^2$), A the incident amplitude at rf_in")

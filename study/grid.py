@@ -1,4 +1,4 @@
-"""Study: IM3 improvement and auxiliary current over process, temperature and supply (table in study/grid.md)."""
+"""Study: IM3 improvement, auxiliary current and the model over process, temperature and supply (study/grid.md, study/grid_model.md)."""
 import argparse
 import csv
 import datetime
@@ -95,12 +95,61 @@ def write_csv(results, path):
             out.writerow([point, vdd] + [fig.get(n, "") for n in names])
 
 
+MODEL_FIGURES = ["model_tr_iip3_dbm", "model_onetone_iip3_dbm", "model_iip3_dbm", "iip3_err_db",
+                 "model_fit_levels", "model_fit_top_dbm"]
+
+
+def write_model(results, started, cpu_min, hashes, path):
+    head = ["point", "supply (V)", "transistors, two-tone (dBm)", "one-tone K1 to K9 (dBm)",
+            "module K1, K3, K5, two-tone (dBm)", "module less transistors (dB)", "fit window top (dBm)"]
+    rows = []
+    for (point, vdd), fig in results.items():
+        if "iip3_err_db" not in fig:
+            rows.append([f"{point} ({POINTS[point]})", vdd] + ["failed"] * 5)
+            continue
+        rows.append([f"{point} ({POINTS[point]})", vdd, f"{fig['model_tr_iip3_dbm']:+.2f}",
+                     f"{fig['model_onetone_iip3_dbm']:+.2f}", f"{fig['model_iip3_dbm']:+.2f}",
+                     f"{fig['model_iip3_dbm'] - fig['model_tr_iip3_dbm']:+.2f}",
+                     f"{fig['model_fit_top_dbm']:g}"])
+    found = [(fig["iip3_err_db"], p, v) for (p, v), fig in results.items() if "iip3_err_db" in fig]
+    lines = [
+        "# The model against the transistors over process, temperature and supply",
+        "",
+        "The model bench of `signoff/lna.toml` (`tiltproof.modelbench`: one-tone sweep at 2.44 GHz, fit",
+        "of K1 to K9, the Verilog-A module with K1, K3 and K5 held at -30 dBm per tone, and the same",
+        "two-tone transient at -30 dBm a tone on module and transistors, worse side) at the points of",
+        "`study/grid.md`. lna_core, ds_out and ds_bias are extracted with capacitance only, cgm_ref is",
+        "the schematic. The specification asks for the module within 2 dB of the transistors.",
+        "",
+        "| " + " | ".join(head) + " |",
+        "|" + "---|" * len(head),
+    ] + ["| " + " | ".join(r) + " |" for r in rows]
+    if found:
+        worst = max(found)
+        over = [f"{p} {v} V" for e, p, v in found if e > 2]
+        lines += ["", f"Largest error: {worst[0]:.2f} dB at {worst[1]}, {worst[2]} V ({len(found)} of "
+                      f"{len(results)} points read); over 2 dB: {', '.join(over) or 'none'}."]
+    lines += [
+        "",
+        f"Run of {started:%Y-%m-%d %H:%M} UTC: `make grid-model` (`python3 study/grid.py --bench model`),",
+        f"one `signoff sim {CONFIG} model --at vdd=1.62,1.8,1.98 --samples 0`; {cpu_min:.1f}",
+        "CPU-minutes. It simulates a copy of cells/ taken at the start; its files",
+        "(`git hash-object cells/*.spice`):",
+        "",
+    ] + cells_table(hashes) + [""]
+    path.write_text("\n".join(lines))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=6, help="simulations at once")
+    parser.add_argument("--bench", choices=["twotone", "model"], default="twotone",
+                        help="twotone: the two-tone pair and the replica bench; model: the model bench")
     args = parser.parse_args()
     started = datetime.datetime.now(datetime.timezone.utc)
     hashes = snapshot_cells(ROOT / CELL_DIR)
+    if args.bench == "model":
+        return main_model(args, started, hashes)
     cmd = ["signoff", "sim", "-D", f"cell_dir={CELL_DIR}", CONFIG, "twotone", "replica",
            "--corner", ",".join(POINTS), "--at", "vdd=" + ",".join(SUPPLIES), "--samples", "0",
            "-j", str(args.jobs), "--out", str(OUT / "runs")]
@@ -112,6 +161,28 @@ def main():
     print("wrote study/grid.md, study/grid.csv")
     missing = [f"{p} {v} V" for (p, v), fig in results.items()
                if "im3_gain_db" not in fig or "i5_ua" not in fig]
+    if proc.returncode != 0 or missing:
+        sys.exit(f"grid: signoff exited {proc.returncode}; no figures at: {', '.join(missing) or 'none'}\n"
+                 + proc.stderr[-2000:])
+
+
+def main_model(args, started, hashes):
+    cmd = ["signoff", "sim", "-D", f"cell_dir={CELL_DIR}", CONFIG, "model",
+           "--corner", ",".join(POINTS), "--at", "vdd=" + ",".join(SUPPLIES), "--samples", "0",
+           "-j", str(args.jobs), "--out", str(OUT / "model_runs")]
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    results = {(p, v): printed_figures(proc.stdout, "model", f"{p} vdd={v}")
+               for p in POINTS for v in SUPPLIES}
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    write_model(results, started, (usage.ru_utime + usage.ru_stime) / 60, hashes,
+                ROOT / "study" / "grid_model.md")
+    with open(ROOT / "study" / "grid_model.csv", "w", newline="") as f:
+        out = csv.writer(f)
+        out.writerow(["point", "vdd"] + MODEL_FIGURES)
+        for (point, vdd), fig in results.items():
+            out.writerow([point, vdd] + [fig.get(n, "") for n in MODEL_FIGURES])
+    print("wrote study/grid_model.md, study/grid_model.csv")
+    missing = [f"{p} {v} V" for (p, v), fig in results.items() if "iip3_err_db" not in fig]
     if proc.returncode != 0 or missing:
         sys.exit(f"grid: signoff exited {proc.returncode}; no figures at: {', '.join(missing) or 'none'}\n"
                  + proc.stderr[-2000:])

@@ -603,8 +603,9 @@ def write_md(rows, meta, hashes, path):
         "the ninth-order fit takes the levels up",
         f"to the first where it has moved {100 * onetone.FIT_CHANGE:g} %, {FIT_LO} to {top:.0f} dBm at tt. "
         "Outside that range the model's lines",
-        "are the polynomial extrapolated, not a fit: the module holds the fit's K1, K3 and K5 (not K7, K9)",
-        "and nothing that limits its output. Two equal",
+        "are the polynomial extrapolated, not a fit: the module holds K1, K3 and K5, its K3 and K5 set so",
+        "that two tones of -30 dBm give it the fit's K1 to K9 fundamental and IM3, and nothing that limits",
+        "its output. Two equal",
         "tones peak at twice the amplitude of one, so a two-tone level of P per tone drives the polynomial",
         f"as far as one tone at P + 6 dB: the fit covers two-tone levels up to about {top - PEAK_DB:.0f} dBm per tone at tt.",
         "lna_core, ds_out and ds_bias are extracted from `build/gds/` as drawn when the record ran.",

@@ -37,19 +37,32 @@ def test_parameters_scaled_by_the_input_divider():
     fit = onetone.Fit(k1=2 + 1j, k3=-3 + 4j, k5=10 - 2j, k7=-50 + 7j, k9=800 - 3j, rms=0.0)
     rin = 30.0
     s = (rin + 50.0) / (2 * rin)          # A = x s for x = v(rf_in)
+    k1, k3, k5 = onetone.module(fit, modelbench.TONE_DBM)
     p = modelbench.model_params(fit, rin, 3.2)
-    assert p["k1r"] + 1j * p["k1i"] == pytest.approx((2 + 1j) * s)
-    assert p["k3r"] + 1j * p["k3i"] == pytest.approx((-3 + 4j) * s ** 3)
-    assert p["k5r"] + 1j * p["k5i"] == pytest.approx((10 - 2j) * s ** 5)
+    assert p["k1r"] + 1j * p["k1i"] == pytest.approx(k1 * s)
+    assert p["k3r"] + 1j * p["k3i"] == pytest.approx(k3 * s ** 3)
+    assert p["k5r"] + 1j * p["k5i"] == pytest.approx(k5 * s ** 5)
     assert p["rin"] == rin and p["nf_db"] == 3.2
     assert not any(k.startswith(("k7", "k9")) for k in p)     # the module is fifth-order
 
 
 def test_matched_input_leaves_the_coefficients():
-    fit = onetone.Fit(k1=2 + 1j, k3=-3 + 4j, k5=10 - 2j, k7=-50 + 7j, k9=800 - 3j, rms=0.0)
+    fit = onetone.Fit(k1=2 + 1j, k3=-3 + 4j, k5=10 - 2j, k7=0j, k9=0j, rms=0.0)
     p = modelbench.model_params(fit, 50.0, None)
     assert p["k3r"] == pytest.approx(-3) and p["k3i"] == pytest.approx(4)
+    assert p["k5r"] == pytest.approx(10) and p["k5i"] == pytest.approx(-2)
     assert "nf_db" not in p
+
+
+def test_module_holds_k7_and_k9_at_the_tone_level():
+    # a part with K3 near its null, whose K7 and K9 offset most of the IM3 of K3 and K5 at -30 dBm
+    fit = onetone.Fit(k1=2 + 1j, k3=-0.05 + 0.02j, k5=-30 + 10j, k7=3e5 - 1.2e5j, k9=-4e7 + 1e7j, rms=0.0)
+    whole = onetone.iip3_dbm(fit.k1, fit.k3, fit.k5, -30.0, fit.k7, fit.k9)
+    p = modelbench.model_params(fit, 50.0, None)
+    k1, k3, k5 = (p[n + "r"] + 1j * p[n + "i"] for n in ("k1", "k3", "k5"))
+    assert onetone.iip3_dbm(k1, k3, k5, -30.0) == pytest.approx(whole, abs=1e-9)
+    # dropping K7 and K9 instead moves it by more than 2 dB
+    assert abs(onetone.iip3_dbm(fit.k1, fit.k3, fit.k5, -30.0) - whole) > 2
 
 
 K1 = 4.0 * np.exp(-1j * np.radians(150))

@@ -257,6 +257,23 @@ def test_transistor_sweep_meets_the_two_tone_iip3():
                - FF_M40_TWO_TONE_DBM) > 2
 
 
+# the transistors at ss, 1.8 V, -40 C, res and cap high, where the auxiliary cancels deepest: the
+# fit's K7 and K9 carry much of the IM3 at -30 dBm per tone; their two-tone IIP3 is +12.68 dBm
+SS_M40 = CASES / "onetone_ss_m40_1v8.txt"
+SS_M40_TWO_TONE_DBM = 12.68
+
+
+def test_module_meets_the_two_tone_iip3_where_k3_is_nulled():
+    a, y = onetone.read_sweep(SS_M40)
+    f, n = onetone.fit_window(a, y, SS_M40)
+    est = onetone.iip3_dbm(f.k1, f.k3, f.k5, -30.0, f.k7, f.k9)
+    k1, k3, k5 = onetone.module(f, -30.0)
+    assert onetone.iip3_dbm(k1, k3, k5, -30.0) == pytest.approx(est, abs=1e-6)
+    assert abs(est - SS_M40_TWO_TONE_DBM) < 2
+    # K1, K3 and K5 of the fit alone, K7 and K9 dropped, miss by more than 2 dB
+    assert onetone.iip3_dbm(f.k1, f.k3, f.k5, -30.0) - SS_M40_TWO_TONE_DBM > 2
+
+
 def test_transistor_sweep_refused_below_its_knee():
     # up to -19 dBm the gain moves 0.19 % at most: refused, window or not
     a, y = onetone.read_sweep(FF_M40)

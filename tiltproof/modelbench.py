@@ -164,12 +164,14 @@ def write_sweep(rows, path):
             f.write(f"{a:.9e} {y.real:.9e} {y.imag:.9e}\n")
 
 
-def model_params(fit, rin, nf_db):
+def model_params(fit, rin, nf_db, tone_dbm=TONE_DBM):
     """Module parameters: x = v(rf_in) is A 2 rin/(rin + 50), so each K_n is scaled back by its power.
-    The module is fifth-order: the fit's K7 and K9 are left out."""
+    The module is fifth-order: its K3 and K5 hold the fit's K1 to K9 at the tone level
+    (onetone.module)."""
     s = (rin + R0) / (2.0 * rin)
+    k1, k3, k5 = onetone.module(fit, tone_dbm)
     p = {}
-    for name, k, n in (("k1", fit.k1, 1), ("k3", fit.k3, 3), ("k5", fit.k5, 5)):
+    for name, k, n in (("k1", k1, 1), ("k3", k3, 3), ("k5", k5, 5)):
         p[name + "r"], p[name + "i"] = (k * s ** n).real, (k * s ** n).imag
     p.update(rin=rin, rout=R0, fc=F0)
     if nf_db is not None:
@@ -223,9 +225,13 @@ def main(argv=None):
     with open(os.path.join(cwd, "model_params.txt"), "w") as f:
         f.write("# lna_ds parameters fitted by tiltproof.modelbench"
                 + (" (--fit-only: no nf_db, the module's noiseless default)\n" if args.fit_only else "\n"))
-        f.write(f"# fitted over {n} levels, {levels[0]:g} to {levels[n - 1]:g} dBm; not in the module: "
-                f"k7 = {fit.k7:.10g}, k9 = {fit.k9:.10g}\n")
+        f.write(f"# fitted over {n} levels, {levels[0]:g} to {levels[n - 1]:g} dBm: k3 = {fit.k3:.10g}, "
+                f"k5 = {fit.k5:.10g}, k7 = {fit.k7:.10g}, k9 = {fit.k9:.10g}; the module's k3 and k5 "
+                f"hold them at {TONE_DBM:g} dBm per tone\n")
         f.writelines(f"{k} = {v:.10g}\n" for k, v in params.items())
+    _, k3m, k5m = onetone.module(fit, TONE_DBM)
+    held = {"model_module_k3_re": k3m.real, "model_module_k3_im": k3m.imag,
+            "model_module_k5_re": k5m.real, "model_module_k5_im": k5m.imag}
     window = {"model_fit_levels": n, "model_fit_top_dbm": levels[n - 1], "model_sweep_top_dbm": levels[-1]}
     if args.fit_only:
         out = {"model_k1_re": fit.k1.real, "model_k1_im": fit.k1.imag, "model_k1_db": fig["k1_db"],
@@ -233,7 +239,7 @@ def main(argv=None):
                "model_k5_re": fit.k5.real, "model_k5_im": fit.k5.imag,
                "model_k7_re": fit.k7.real, "model_k7_im": fit.k7.imag,
                "model_k9_re": fit.k9.real, "model_k9_im": fit.k9.imag,
-               "model_fit_rms": fit.rms, "model_rin_ohm": rin, **window,
+               **held, "model_fit_rms": fit.rms, "model_rin_ohm": rin, **window,
                "model_onetone_iip3_dbm": fig["iip3_dbm"]}
         print_figures(out)
         return 0
@@ -267,7 +273,7 @@ def main(argv=None):
         "model_k5_re": fit.k5.real, "model_k5_im": fit.k5.imag,
         "model_k7_re": fit.k7.real, "model_k7_im": fit.k7.imag,
         "model_k9_re": fit.k9.real, "model_k9_im": fit.k9.imag,
-        "model_fit_rms": fit.rms, "model_rin_ohm": rin, **window,
+        **held, "model_fit_rms": fit.rms, "model_rin_ohm": rin, **window,
         "model_onetone_iip3_cubic_dbm": fig["iip3_cubic_dbm"],
         "model_onetone_iip3_dbm": fig["iip3_dbm"],
         "model_iip3_dbm": mo["iip3_dbm"], "model_gain_db": mo["gain_db"],

@@ -24,6 +24,10 @@ early gets a shorter window, one that hardly moves needs levels higher up.
                    IM3 = (3/4) K3 A^3 + (25/8) K5 A^5 + (735/64) K7 A^7 + (1323/32) K9 A^9
                    P_IIP3 = P_tone + (20 log10|F| - 20 log10|IM3|) / 2
 
+The Verilog-A module carries K1, K3 and K5 only. module() gives it the K3 and K5 whose F and IM3
+at the tone level are those of K1 to K9: where K3 is near its null, K7 and K9 set much of the IM3
+at -30 dBm, and dropping them moved the module's IIP3 by 5 dB (doc/failures.md).
+
 Input file: a header line `a_v re_v im_v`, then one row per level (A in volts,
 real and imaginary parts of Y in volts), levels rising; '#' lines are comments.
 
@@ -212,6 +216,21 @@ def iip3_dbm(k1, k3, k5, tone_dbm=-30.0, k7=0.0, k9=0.0):
     if im3 == 0:
         raise ValueError(f"no third-order product at {tone_dbm} dBm per tone")
     return tone_dbm + (20 * math.log10(abs(fund)) - 20 * math.log10(abs(im3))) / 2
+
+
+def module(f, tone_dbm=-30.0):
+    """K1, K3 and K5 of the fifth-order module: the fit's series held at the tone level. Two tones
+    of amplitude A give the module's fundamental and IM3 as those of K1 to K9 when
+        (9/4) K3m A^3 + (25/4) K5m A^5 = (9/4) K3 A^3 + (25/4) K5 A^5 + (1225/64) K7 A^7 + (3969/64) K9 A^9
+        (3/4) K3m A^3 + (25/8) K5m A^5 = (3/4) K3 A^3 + (25/8) K5 A^5 + (735/64) K7 A^7 + (1323/32) K9 A^9
+    so K7 and K9 move into K3 and K5 as K5m = K5 + 4.9 K7 A^2 + ..., not dropped."""
+    at = amplitude(tone_dbm)
+    fund = (9 / 4 * f.k3 * at ** 3 + 25 / 4 * f.k5 * at ** 5 + 1225 / 64 * f.k7 * at ** 7
+            + 3969 / 64 * f.k9 * at ** 9)
+    im3 = 3 / 4 * f.k3 * at ** 3 + 25 / 8 * f.k5 * at ** 5 + 735 / 64 * f.k7 * at ** 7 + 1323 / 32 * f.k9 * at ** 9
+    v = (3 * im3 - fund) * 8 / 25                    # K5m A^5
+    u = (im3 - 25 / 8 * v) * 4 / 3                   # K3m A^3
+    return complex(f.k1), complex(u / at ** 3), complex(v / at ** 5)
 
 
 def figures(f, tone_dbm=-30.0):
