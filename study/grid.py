@@ -117,7 +117,7 @@ def write_model(results, started, cpu_min, hashes, path):
         "",
         "The model bench of `signoff/lna.toml` (`tiltproof.modelbench`: one-tone sweep at 2.44 GHz, fit",
         "of K1 to K9, the Verilog-A module with K1, K3 and K5 held at -30 dBm per tone, and the same",
-        "two-tone transient at -30 dBm a tone on module and transistors, worse side) at the points of",
+        "two-tone transient at -30 dBm a tone and 2 ps steps on module and transistors, worse side) at the points of",
         "`study/grid.md`. lna_core, ds_out and ds_bias are extracted with capacitance only, cgm_ref is",
         "the schematic. The specification asks for the module within 2 dB of the transistors.",
         "",

@@ -80,7 +80,9 @@ def twotone_body(dut_lines):
             "Rsrc s2 rf_in 50\nRload rf_out 0 50\n" + dut_lines)
 
 
-TWOTONE_CONTROL = "\n".join([TIGHT, "save v(rf_out)", "tran 4p 60n 0 4p", "linearize v(rf_out)",
+# two tones at 2 ps steps: where the auxiliary cancels deepest (ss, 85 C, high passives) the IM3
+# that the 4 ps step read moved by 6 dB from one 50 ns window to the next (doc/failures.md)
+TWOTONE_CONTROL = "\n".join([TIGHT, "save v(rf_out)", "tran 2p 60n 0 2p", "linearize v(rf_out)",
                              "set wr_vecnames", "wrdata {name} v(rf_out)"])
 
 
