@@ -99,9 +99,9 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
    * - C3
      - A real gain fit misses the quadrature part of the residual IM3 after cancellation.
      - serious
-     - Not built yet: the model and its fitter are to fit complex K1, K3 and K5 to the
-       fundamental's amplitude and phase, with a quadrature path in the Verilog-A model.
-     - listed in ``signoff/pending``
+     - The fitter fits complex K1 to K9 to the fundamental's amplitude and phase, and the
+       Verilog-A model has a quadrature path (a time derivative scaled by the carrier).
+     - tests/test_onetone.py (K3 in quadrature with K1); tests/test_model.py (quadrature sign)
    * - A1
      - The kit's MOS cards have rgatemod = 0, so M1 has no gate resistance in any run; 11 ohm of
        one-end-contacted fingers gives NF 5.04 dB at ss, 1.62 V, 85 C, res and cap high.
@@ -180,6 +180,12 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - serious
      - V0 is now a seventh of an lvt Vgs across equal poly bars, free of the poly corner: 9.17 dB.
      - row im3_improvement_ff_cold; ``make grid``
+   * - P3
+     - ss, 1.8 V, -40 C: with K3 near its null, the module dropped K7 and K9 and read 5.27 dB
+       above the transistors.
+     - serious
+     - K3 and K5 hold K1 to K9 at -30 dBm: 1.64 dB.
+     - rows model_iip3_ss_m40, model_iip3_ff_cold
    * - T1
      - The power-on run needed about 73 CPU-minutes at 4 ps from the ramp on and could not finish
        in its 45 minutes, so function_poweron had no figure and CI took about 80 minutes; the idle

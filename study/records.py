@@ -672,6 +672,9 @@ def write_md(rows, meta, hashes, path):
           "  It holds only at the point it was fitted at, at the trim code 100 and near 2.44 GHz (one",
           "  quadrature term through ddt, no memory beyond it).",
           "- The fits are `--fit-only`: no nf_db, so the module is noiseless here.",
+          "- The transistors' two tones run at 4 ps here (`study/records_twotone.sp`). Where the auxiliary",
+          "  cancels deepest (ss, 85 C, passives high) the 4 ps read moves by up to 6 dB from one 50 ns window",
+          "  to the next; the model bench runs its two tones at 2 ps (`study/grid_model.md`, `doc/failures.md`).",
           "- The transistor figures at tt_m40, tt_p27, tt_p85, ss_m40 and ff_p85 come from another run"]
     if moved:
         L.append(f"  (`study/compare.md` has its cell hashes; {', '.join(moved)} "

@@ -50,8 +50,8 @@ ds_bias, so there is no RTL, no OpenROAD flow, no Icarus reset test and no logic
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 5ba12c8
-with an empty HOME, on 2026-12-26 from 02:36 to 03:41 UTC (its `spec/table.md` and
+Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 260d5bc
+with an empty HOME, on 2026-12-26 from 12:10 to 13:07 UTC (its `spec/table.md` and
 `spec/values.csv`, turned into this table by `tools/results_table.py`). lna_core, ds_out and
 ds_bias are simulated from their extracted layouts (capacitance only) and cgm_ref from its
 schematic (the Netlists column); signoff's status reads "on the schematic" because cgm_ref has no
@@ -59,10 +59,12 @@ layout. The model rows come from the Verilog-A model fitted at each corner. The 
 configurations passed DRC, LVS and their own rows on their extraction with wire resistance, and
 the two planted circuit faults and the two layout faults were caught. `signoff/lna_crossing.toml`
 read 9.16 dB of IM3 improvement at ff, 27 C, 1.8 V with high passives, and 9.17, 10.58 and 18.66 dB
-at ff, -40 C with low passives at 1.62, 1.8 and 1.98 V, against the specification's 6 dB.
+at ff, -40 C with low passives at 1.62, 1.8 and 1.98 V, against the specification's 6 dB, and the
+model within 1.64 dB of the transistors at ss, 1.8 V, -40 C with high passives and 0.26 dB at ff,
+1.98 V, -40 C with low passives, against its 2 dB.
 `doc/wire.md` has the LNA's short benches and two-tone pair with the blocks' wire resistance beside
 the figures of an earlier run (an earlier law: Mgx at 17 fingers, V0 from one poly resistor). The
-model rows' worst, 1.90 dB at ff_hot, is 0.1 dB inside its 2 dB limit. The verdict was SIGNOFF PASS for
+model rows' worst is 1.69 dB at ff_hot, against its 2 dB limit. The verdict was SIGNOFF PASS for
 every configuration. The two-tone figures at ss_cold carry up to 1.8 dB of numerical error from the
 4 ps step (`signoff/pending`, `doc/failures.md`; `study/twotone_cost.md`, runs of 2026-12-25
 00:21 to 02:42 UTC on the circuit before the law was raised); no row is near its limit there.
@@ -76,7 +78,7 @@ every configuration. The two-tone figures at ss_cold carry up to 1.8 dB of numer
 | nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 2.938 | 3.2377 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
 | s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -23.82 | -17.379 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
 | power: supply power at typical | at most 30 | 26.93 | 26.926 | mW | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.1186 | 1.902 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.1269 | 1.6866 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
 | startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 1.687 | 2.8094 | us | ss_cold tramp=1e-06 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
 | stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.089 | 1.0662 |  | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
 | quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 3.08e-05 | 3.0795e-05 | mV | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
@@ -96,22 +98,28 @@ solver's own steps (`benches/ramp.sp`), then the two tones at 4 ps from the ramp
 00:30 UTC it read +9.30 dBm, within 0.01 dB of one 4 ps run from the ramp on made outside CI the
 day before (`doc/failures.md`); in the CI run above it reads +6.44 dBm. The idle bench
 hands on the same way at 7 us. The whole `.ci/run` of commit 672dd5c (an earlier law) took 21.7
-minutes and 132.3 CPU-minutes on eight cores with nothing else running (`doc/cpu.md`); the run of
-5ba12c8 above took 64.7 minutes and 289.4 CPU-minutes while three study runs shared the cores, so
-its time says nothing of CI's own cost.
+minutes and 132.3 CPU-minutes on eight cores with nothing else running (`doc/cpu.md`), and that of
+a124c0b, alone on the machine on 2026-12-26, 48.5 minutes and 280.7 CPU-minutes. The run of 260d5bc
+above, with the model bench at two crossings more and its two tones at 2 ps, took 68.3 minutes and
+278.5 CPU-minutes while `make grid-model` and one long two-tone run shared the cores, so its
+time says little of CI's own cost.
 
 ## Model and production IIP3
 
 A production tester measures one tone. `tiltproof/onetone.py` fits a one-tone sweep at 2.44 GHz
 (complex gain against the incident amplitude squared) to complex K1 to K9 over the levels up to the
 first where the gain has moved 1 %, and gives the two-tone IIP3 at -30 dBm per tone from all five.
-The model bench in `signoff/lna.toml` sweeps the transistors from -36 to -17 dBm at each corner and,
+The model bench (in `signoff/lna_shared.toml`, run by `signoff/lna.toml`) sweeps the transistors from -36 to -17 dBm at each corner and,
 for a part whose gain has not moved 1 % by then, goes on in 1 dB steps up to -13 dBm; a part still
 under 0.05 dB there is refused. `model/lna.va` is the Verilog-A model that carries K1, K3 and K5,
-the matched input resistance and the input noise (`make model`); the bench runs the model and the
-transistors through the same two-tone transient, and the row model_iip3 holds the two within 2 dB.
-`doc/datasheet.md` has the coefficients and errors at each corner, and `study/records.md` the
-one-tone estimate against the transistors' two-tone IIP3 at every locked corner and crossing.
+the matched input resistance and the input noise (`make model`). Its K3 and K5 hold the fit's K1 to
+K9 at -30 dBm per tone: two tones there give the module the fit's fundamental and IM3, so K7 and K9
+are not dropped. The bench runs the model and the transistors through the same two-tone transient
+at 2 ps steps, and the row model_iip3 holds the two within 2 dB at the three corners, as do the rows of
+`signoff/lna_crossing.toml` at ss, 1.8 V, -40 C and ff, 1.98 V, -40 C, where the cancellation is deepest.
+`doc/datasheet.md` has the coefficients and errors at each corner, `study/grid_model.md` the
+module against the transistors at 33 points of process, temperature and supply (`make
+grid-model`), and `study/records.md` the model's records against the transistors.
 
 ## Tracking bias against fixed gates
 
@@ -217,7 +225,7 @@ against temperature, on the model fitted at each corner, and the one-tone estima
 transistors' two-tone IIP3 at every locked corner and crossing, `study/records.md`),
 `make grid` (the IM3 improvement and the auxiliary current at each process with its passives, at
 -40, 27 and 85 C and 1.62, 1.8 and 1.98 V, and at the two crossings of passives against transistors,
-`study/grid.md`), `make mismatch-records` (30 mismatch samples of the two-tone pair at ss_cold, ff_hot and the ff,
+`study/grid.md`), `make grid-model` (the model bench at the same points, `study/grid_model.md`), `make mismatch-records` (30 mismatch samples of the two-tone pair at ss_cold, ff_hot and the ff,
 27 C crossing with high passives, `study/mismatch_records.md`), `make split` and `make probe` (the
 IM3 split and its sources, `doc/cancellation.md`), `make plots` (the
 datasheet's curves), `make twotone-cost` and `make bench-cost` (what the two-tone pair, the idle
@@ -244,8 +252,8 @@ the list also holds the parts of the specification that are not built yet.
 | `model/` | `lna.va`, the Verilog-A model, and `check.sp`, its own check deck |
 | `tests/` | pytest tests of those reads; `tests/cases/` holds the inputs the project wrote |
 | `layout/` | the klayout.db script: `devices.py` (device and wiring primitives), one file a block (`lna_core.py`, `ds_out.py`, `ds_bias.py`), `draw.py`, which draws them, and a picture of each |
-| `study/` | studies and comparisons outside the sign-off: auxiliary type, auxiliary current against temperature, tracking against fixed gates, crossings, mismatch and its records at the extremes, the IM3 split and its sources, the IM3 improvement over process, temperature and supply (`make grid`), the record with wire resistance (`make wire`), and the records made on the model (`make records`) |
-| `signoff/` | configurations (the whole LNA, the crossing kept as a row, and each drawn block), what the first two share (`lna_shared.toml`: cells, extraction, two-tone pair), the locked limits, the pending list |
+| `study/` | studies and comparisons outside the sign-off: auxiliary type, auxiliary current against temperature, tracking against fixed gates, crossings, mismatch and its records at the extremes, the IM3 split and its sources, the IM3 improvement and the model over process, temperature and supply (`make grid`, `make grid-model`), the record with wire resistance (`make wire`), and the records made on the model (`make records`) |
+| `signoff/` | configurations (the whole LNA, the crossings kept as rows, and each drawn block), what the first two share (`lna_shared.toml`: cells, extraction, two-tone pair, model bench), the locked limits, the pending list |
 | `tests/faults/` | the planted faults, patches applied to a copy by `signoff run` |
 | `doc/` | datasheet and its plots (`plots.py`), design review, design failures, crossings, the cancellation over process, mismatch budget, CPU per bench, current paths (`paths.md`), wire resistance against the sign-off (`wire.md`) |
 | `tools/` | the generator of the results table above and of the datasheet's, `cpu_watch.py`, which records the CPU of each run of a sign-off for `doc/cpu.md`, and two reads of an extraction with wire resistance: `resistance.py` (a net's resistance from its port to each terminal) and `drops.py` (DC drops along the nets at a bench's operating point) |

@@ -61,7 +61,7 @@ high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, from `signoff run signoff/lna.toml` as
-`.ci/run` ran it on a clean clone (commit 5ba12c8, 2026-12-26 02:36 to 03:41 UTC, an empty HOME), turned into this table by
+`.ci/run` ran it on a clean clone (commit 260d5bc, 2026-12-26 12:10 to 13:07 UTC, an empty HOME), turned into this table by
 `python3 tools/results_table.py --datasheet`. Min and Max are over the corners (and samples) the
 row runs at; Typ is the value at tt. lna_core, ds_out and ds_bias are simulated from their extracted
 layouts (capacitance only) and cgm_ref from its schematic (the Source column). signoff's status says "on the
@@ -77,7 +77,7 @@ trim code 100 with aux_en high unless said.
 | nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | 2.9381 | 2.938 | 3.2377 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 | s11: S11, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | -23.819 | -23.82 | -17.379 | at most -6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 | power: supply power at typical | tt | 26.926 | 26.93 | 26.926 | at most 30 | mW | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.11858 | 0.1186 | 1.902 | at most 2 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.013188 | 0.1269 | 1.6866 | at most 2 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 | startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | tt, ss_cold, ff_hot; tramp 1e-06 s, 0.001 s | 0 | 0 to 1.687 | 2.8094 | at most 10 | us | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 | stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | tt, ss_cold, ff_hot | 1.0662 | 1.089 | 1.1103 | at least 1 |  | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 | quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.381e-05 | 3.08e-05 | 3.0795e-05 | at most 1 | mV | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
@@ -95,7 +95,9 @@ The verdict of that run was SIGNOFF PASS. The three block configurations passed 
 their own rows, both planted circuit faults and both layout faults were caught, and the crossing
 configuration (`signoff/lna_crossing.toml`) read 9.16 dB of IM3 improvement at ff, 27 C, 1.8 V
 with resistors and capacitors high, and 9.17, 10.58 and 18.66 dB at ff, -40 C with them low at
-1.62, 1.8 and 1.98 V, against the specification's 6 dB. The power-on row
+1.62, 1.8 and 1.98 V, against the specification's 6 dB, and the model within 1.64 dB of the
+transistors at ss, 1.8 V, -40 C with high passives and 0.26 dB at ff, 1.98 V, -40 C with low
+passives, against its 2 dB. The power-on row
 runs the supply ramp at the solver's own steps and hands its node voltages on to a 4 ps two-tone
 transient (`tiltproof/handoff.py`); on the circuit of 2026-12-25 00:30 UTC it agreed within 0.01 dB
 with one 4 ps run from the ramp on (`doc/failures.md`).
@@ -127,16 +129,14 @@ Fixed gates match the tracking bias only where they were set, and lose 10.1 to 1
 improvement elsewhere.
 
 The same comparison against temperature at each process, on the model fitted with aux_en high and
-low at each point (`make records`, run of 2026-12-25 12:05 UTC, `study/records.md`, the three drawn
-blocks extracted with capacitance only), with the transistors' own two-tone pairs beside it. This
-record is of the previous law, whose V0 came from one poly resistor, and has not been rerun on the
-present one:
+low at each point (`make records`, run of 2026-12-26 10:25 UTC, `study/records.md`, the three drawn
+blocks extracted with capacitance only), with the transistors' own two-tone pairs beside it:
 
 | process, supply, passives | temp (C) | improvement, model (dB) | improvement, transistors (dB) | fixed gates, transistors (dB) |
 |---|---|---|---|---|
-| tt, 1.8 V, nominal | -40 / 27 / 85 | 12.6 / 13.2 / 19.9 | 12.1 / 13.7 / 19.1 | 4.7 / 13.8 / 7.7 |
-| ss, 1.62 V, high | -40 / 27 / 85 | 15.4 / 19.2 / 14.2 | 15.4 / 18.2 / 15.4 | 3.5 / - / - |
-| ff, 1.98 V, low | -40 / 27 / 85 | 8.6 / 10.8 / 23.3 | 9.8 / 9.4 / 18.7 | - / - / 4.1 |
+| tt, 1.8 V, nominal | -40 / 27 / 85 | 17.4 / 13.6 / 20.4 | 16.8 / 13.4 / 19.9 | 4.7 / 13.5 / 7.7 |
+| ss, 1.62 V, high | -40 / 27 / 85 | 13.1 / 22.2 / 20.2 | 13.7 / 22.3 / 25.4 | 3.5 / - / - |
+| ff, 1.98 V, low | -40 / 27 / 85 | 19.7 / 8.5 / 23.6 | 18.7 / 8.4 / 20.2 | - / - / 3.9 |
 
 On the present law the transistors' improvement over process, temperature and supply
 (`make grid`, `study/grid.md`, run of 2026-12-26 02:09 UTC) is least at ff, 27 C, 1.98 V: 8.37 dB with
@@ -144,8 +144,9 @@ the low passives ff is signed off with, 7.34 dB with high passives. It is 9.17 d
 1.62 V with low passives, and 9.16 dB at the crossing of ff with high passives at 27 C, 1.8 V, the
 row of `signoff/lna_crossing.toml` (`doc/crossings.md`, run of 2026-12-26 02:08 UTC). All hold the
 specification's 6 dB; the 12 dB design target is missed at 12 of the grid's 33 points
-(`signoff/pending`, `doc/cancellation.md`). In the record above the model's improvement is 4.6 dB
-above the transistors' at ff, 85 C, where the transistors' two IM3 sides differ most.
+(`signoff/pending`, `doc/cancellation.md`). In the record above the model's improvement is 5.2 dB
+under the transistors' at ss, 85 C, where the model's IIP3 misses too (below), and 3.4 dB above it
+at ff, 85 C, where the transistors' two IM3 sides differ by 2.2 dB.
 
 ![records_temp](../study/records_temp.png)
 
@@ -172,28 +173,39 @@ fitter is `tiltproof/onetone.py` (`python3 -m tiltproof.onetone SWEEP`), which r
 too few levels, levels out of order or repeated, missing or non-numeric values, or one whose gain
 moves less than 0.05 dB even at -13 dBm (a cubic part above about +9 dBm IIP3).
 
-The model bench (`python3 -m tiltproof.modelbench`, in `signoff/lna.toml`) makes this sweep on the
+The model bench (`python3 -m tiltproof.modelbench`, in `signoff/lna_shared.toml`) makes this sweep on the
 transistors at each corner, fits it, and runs the fitted Verilog-A model and the transistors
-through the same two-tone transient at -30 dBm per tone. From the clean-clone CI run of
-commit 5ba12c8, 2026-12-26 02:36 to 03:41 UTC (lna_core, ds_out and ds_bias extracted with
-capacitance only, cgm_ref schematic; every figure below comes from the model bench's
-`model_params.txt` and printed figures). At all three corners the sweep stopped at -17 dBm; the
-fit took its ten levels at tt and ff_hot and nine at ss_cold, whose gain had moved 1 % by -18 dBm.
+through the same two-tone transient at -30 dBm per tone and 2 ps steps, read over 10 to 60 ns.
+From the clean-clone CI run of commit 260d5bc, 2026-12-26 12:10 to 13:07 UTC (lna_core, ds_out
+and ds_bias extracted with capacitance only, cgm_ref schematic; every figure below comes from the
+model bench's printed figures). At all three corners the sweep stopped at -17 dBm; the fit took its
+ten levels at tt and ff_hot and nine at ss_cold, whose gain had moved 1 % by -18 dBm. K3 and K5
+are the module's, held at -30 dBm per tone (below); "K1 and K3 alone" is the cubic intercept of
+the fit's own K3.
 
 | corner | K1 | K3 (V^-2) | K5 (V^-4) | one-tone IIP3, K1 to K9 (dBm) | K1 and K3 alone (dBm) | model two-tone IIP3 (dBm) | transistor two-tone IIP3 (dBm) | one-tone less transistors (dB) | model less transistors (dB) | NF at 2.44 GHz, model / transistors (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.314 + 4.413j | -10.86 + 34.29j | -1088 - 33825j | +4.49 | +2.32 | +4.21 | +4.33 | +0.16 | -0.12 | 2.90 / 2.90 |
-| ss_cold | 3.025 + 2.328j | -6.92 - 22.04j | -10487 + 17346j | +3.83 | +3.43 | +4.34 | +4.10 | -0.27 | +0.24 | 3.04 / 3.04 |
-| ff_hot | -0.914 + 4.194j | 7.19 + 12.45j | -728 - 33444j | +8.89 | +6.00 | +9.07 | +7.16 | +1.72 | +1.90 | 3.02 / 3.02 |
+| tt | 1.314 + 4.413j | -10.68 + 34.89j | -2823 - 39701j | +4.49 | +2.32 | +4.47 | +4.34 | +0.15 | +0.13 | 2.90 / 2.90 |
+| ss_cold | 3.025 + 2.328j | -6.89 - 21.12j | -10712 + 8185j | +3.83 | +3.43 | +3.80 | +3.82 | +0.01 | -0.01 | 3.04 / 3.04 |
+| ff_hot | -0.914 + 4.194j | 7.04 + 12.35j | 634 - 32426j | +8.89 | +6.00 | +8.84 | +7.16 | +1.73 | +1.69 | 3.02 / 3.02 |
 
-Both the one-tone estimate and the model stay within the specification's 2 dB at every corner,
-the model by 0.1 dB at ff_hot. The error is largest there, where the transistors' lower and upper
-IM3 differ most (by 2.25 dB) and a memoryless model gives both sides equal. The fit window follows
-the part, so the level plan was not set by refitting these corners; the estimate at the six
-crossings and the nine points of `make records` is in `study/records.md` (within 1.54 dB of the
-two-tone IIP3 at every locked corner and crossing, run of 2026-12-25 12:05 UTC on the previous
-law, not rerun since). The bench took 207 to 244 CPU-s a corner in the clean-clone CI
-run of commit 672dd5c (`doc/cpu.md`), two ngspice runs at once for most of it.
+The model stays within the specification's 2 dB at the three corners; the error is largest at
+ff_hot, where the transistors' lower and upper IM3 differ by 2.2 dB and a memoryless model gives
+both sides equal. The rows of `signoff/lna_crossing.toml` hold it at ss, 1.8 V, -40 C with high
+passives (1.64 dB) and ff, 1.98 V, -40 C with low passives (0.26 dB), in the same CI run. `make
+grid-model` runs the bench at each process with its passives at -40, 27 and 85 C and 1.62, 1.8 and
+1.98 V, and at both crossings of passives against transistors: all 33 points within 1.69 dB
+(`study/grid_model.md`, run of 2026-12-26 12:05 UTC). At 4 ps the transistors' read at ss, 85 C
+with high passives moved by 6 dB from one 50 ns window to the next, so the bench's two tones run
+at 2 ps (`doc/failures.md`).
+
+The bench reads the transistors in the first 60 ns. Under the tones the auxiliary loop follows
+the output's rise, and at ss, 1.8 V, -40 C with high passives the transistors' IIP3 falls from
++12.68 dBm over 10 to 60 ns to +11.34 dBm over 410 to 460 ns of one run, still moving: there the
+model misses by 2.98 dB against that later read. The settled figure was not run
+(`signoff/pending`, model_iip3_settled). The bench took 207 to 244 CPU-s a corner at 4 ps in the
+clean-clone CI run of commit 672dd5c (`doc/cpu.md`), two ngspice runs at once for most of it; the
+2 ps two tones were not timed on their own.
 
 ![onetone](plots/onetone.png)
 
@@ -209,21 +221,23 @@ a 50 ohm output. Nothing is fitted inside the module.
     Ndut rf_in rf_out 0 lna_fit
 
 The model bench writes the parameters it fitted at each corner to `model_params.txt` in its run
-folder, with the fit's K7 and K9 as a comment: the module carries K1, K3 and K5 only, which moves
-its two-tone IIP3 from the one-tone estimate by -0.28, +0.51 and +0.18 dB at tt, ss_cold and ff_hot
-(the table above). The module holds near 2.44 GHz and up to the fit window's top level: one tone of
--17 dBm at the locked corners, or two tones of about -23 dBm each. It has no memory, so it gives
-equal lower and upper IM3 where the transistors differ by up to 2.25 dB (ff_hot, the two-tone bench
-of the CI run of 5ba12c8), and it does not model the frequency response away from 2.44 GHz.
+folder, with the fit's own K3 to K9 as a comment. The module carries K1, K3 and K5; its K3 and K5
+are solved so that two tones of -30 dBm give it the fundamental and IM3 of the fit's K1 to K9
+(`tiltproof.onetone.module`), so its two-tone IIP3 there is the one-tone estimate (within 0.07 dB
+over the 33 points of `study/grid_model.md`). With K7 and K9 dropped instead, as the module had
+them before, it read 5.27 dB above the transistors at ss, 1.8 V, -40 C with high passives, where
+K3 is near its null (`doc/failures.md`). The module holds near 2.44 GHz and near the tone level it
+was held at; it has no memory, so it gives equal lower and upper IM3 where the transistors differ
+(by 8.8 dB at ss, 1.8 V, -40 C), and it does not model the frequency response away from 2.44 GHz.
 
 Output and IM3 against input power per tone, two tones at 2.42 and 2.44 GHz (`make records`, run
-of 2026-12-25 12:05 UTC on the previous law, `study/records.md`, extraction with capacitance only):
-the model fitted at each corner as lines, the transistors' own two-tone runs at tt as points.
-Where the two tones' peaks stay inside the fitted range (up to about -23 dBm per tone) the model's
-output agrees with the transistors' to 0.01 dB and
-its IM3 is 0.7 dB high at -40 dBm and 0.2 dB high at -30 dBm per tone. At -20 dBm per tone, past
-the window, its IM3 is 4.2 dB low. By -10 dBm the polynomial, extrapolated, is 16 dB above the
-compressing transistors, so the model must not be used for blockers above about -23 dBm per tone.
+of 2026-12-26 10:25 UTC, `study/records.md`, extraction with capacitance only): the model fitted at
+each corner as lines, the transistors' own two-tone runs at tt as points. Where the two tones'
+peaks stay inside the fitted range (up to about -23 dBm per tone) the model's output agrees with
+the transistors' to 0.01 dB and its IM3 is 0.8 dB high at -40 dBm and 0.3 dB low at -30 dBm per
+tone. At -20 dBm per tone, past the window, its IM3 is 2.2 dB low. By -10 dBm the polynomial,
+extrapolated, is 18 dB above the compressing transistors, so the model must not be used for
+blockers above about -23 dBm per tone.
 
 ![records_pout](../study/records_pout.png)
 

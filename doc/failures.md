@@ -483,3 +483,40 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   9.17, 10.58 and 18.66 dB (clean-clone CI run of 5ba12c8), and `make grid` at least 7.34 dB over
   process, temperature, supply and both passives crossings (`study/grid.md`, run of 2026-12-26 02:09
   UTC). The law now rises 11 to 19 % with the supply, which V0 had offset before.
+
+## Model IIP3 off the transistors where the auxiliary cancels deepest
+- Seen: with the law's reference from an lvt Vgs, the model bench at ss, 1.8 V, -40 C, resistors
+  and capacitors high read the module's two-tone IIP3 at +17.95 dBm against the transistors'
+  +12.68 dBm, 5.27 dB off against the specification's 2 dB (`signoff sim signoff/lna_crossing.toml
+  model --corner ss_m40`, run of 2026-12-26 10:19 UTC). At ff, 1.98 V, -40 C, low passives it read
+  1.91 dB off (+4.96 against +6.87 dBm). The model bench ran only at the three sign-off corners,
+  and the records at the crossings checked the one-tone estimate, not the module.
+- Cause: the law deepened the cancellation there, so K3 is near its null and the ninth-order fit
+  puts much of the curvature that sets the IM3 at -30 dBm per tone into K7 and K9. The fit's own
+  K1 to K9 estimate read +14.37 and +7.14 dBm, within 2 dB, but the module carried the fit's K1, K3
+  and K5 and dropped K7 and K9 (+17.82 and +4.99 dBm from those three alone).
+- Fix: the module's K3 and K5 now hold the fit's series at the tone level: they are solved so that
+  two tones of -30 dBm give the module the fundamental and IM3 of K1 to K9 (`onetone.module`), so
+  K7 and K9 move into K3 and K5 instead of being dropped. The module then reads the one-tone
+  estimate: 1.64 dB off at ss, 1.8 V, -40 C and 0.23 dB at ff, 1.98 V, -40 C (`make grid-model`,
+  run of 2026-12-26 10:26 UTC, two tones at 4 ps). What is left at ss is memory that a memoryless module cannot give:
+  the transistors' lower and upper IM3 differ by 8.3 dB (-111.5 and -103.2 dBm) and the bench
+  takes the worse side.
+- Seen next, in that grid: at ss, 85 C, high passives the module missed by -2.58 dB at 1.62 V and
+  +4.49 dB at 1.8 V, with K7 and K9 dropped or held. Cause: the transistors' read, not the model.
+  Over successive 50 ns windows of one 460 ns two-tone run at 4 ps the transistors' IIP3 went from
+  +5.56 to +11.24 dBm (1.62 V) and +6.41 to +12.49 dBm (1.8 V) in a 250 ns cycle, the fundamentals'
+  amplitude moving 0.04 % in steps, while the bias nodes moved smoothly. At 2 ps the same runs
+  read +7.91 to +8.27 and +9.06 to +9.58 dBm with no cycle (hand runs of 2026-12-26 11:09 to 11:56
+  UTC). Fix: the model bench's two-tone transient runs at 2 ps; where 4 ps was not at its floor the
+  two agree within 0.02 dB (ss, 1.8 V, -40 C; ff_hot; ss, 1.8 V, 27 C). `make grid-model` at 2 ps
+  (`study/grid_model.md`, run of 2026-12-26 12:05 UTC) then holds all 33 points within 1.69 dB
+  (ff_hot), ss, 85 C at +0.29 and +1.56 dB. The sign-off's two-tone pair stays at 4 ps
+  (twotone_step_floor in `signoff/pending`).
+- Also seen: under the tones the auxiliary loop follows the rise of so (0.35 mV), and vg_aux
+  creeps up by 0.64 mV over the first 250 ns at ss, 1.8 V, 85 C and is still moving. At ss, 1.8 V,
+  -40 C the transistors' IIP3 reads +12.68 dBm over 10 to 60 ns and +11.34 dBm over 410 to 460 ns
+  of one 2 ps run (4 ps gives the same), the lower IM3 falling to -121 dBm and the upper rising to
+  -100.5 dBm. The bench reads the first window, where the module is 1.64 dB off; against the later
+  one it is 2.98 dB off, and the settled figure was not run (model_iip3_settled in
+  `signoff/pending`).

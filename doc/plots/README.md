@@ -1,3 +1,3 @@
-- `sparam.png`: sparam bench at tt, ss_cold and ff_hot, 2026-12-25 13:17 UTC (`signoff sim signoff/lna.toml sparam --corner C --out build/plots/sparam_C`), lna_core, ds_out and ds_bias extracted, cgm_ref schematic.
-- `nf.png`: noise bench at tt, ss_cold and ff_hot, 2026-12-25 13:17 UTC (`build/plots/noise_C`, the same way), lna_core, ds_out and ds_bias extracted, cgm_ref schematic.
-- `onetone.png`: model bench at tt in the clean-clone CI run of 8b5587e, 2026-12-25 12:44 UTC (`build/signoff/lna/spec/model/tt` of that clone), lna_core, ds_out and ds_bias extracted, cgm_ref schematic.
+- `sparam.png`: sparam bench at tt, ss_cold and ff_hot, 2026-12-26 11:38 to 11:40 UTC (`signoff sim signoff/lna.toml sparam --corner C --out build/plots/sparam_C`), lna_core, ds_out and ds_bias extracted, cgm_ref schematic.
+- `nf.png`: noise bench at tt, ss_cold and ff_hot, 2026-12-26 11:38 to 11:40 UTC (`build/plots/noise_C`, the same way), lna_core, ds_out and ds_bias extracted, cgm_ref schematic.
+- `onetone.png`: model bench at tt in the clean-clone CI run of 260d5bc, 2026-12-26 12:10 to 13:07 UTC (`build/signoff/lna/spec/model/tt` of that clone), lna_core, ds_out and ds_bias extracted, cgm_ref schematic; the module's dashed line holds K1 to K9 at -30 dBm per tone.
