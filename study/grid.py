@@ -43,6 +43,23 @@ def collect(text):
     return results
 
 
+def table(head, rows):
+    return (["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+            + ["| " + " | ".join(r) + " |" for r in rows])
+
+
+def footer(started, make, script, benches, cpu_min, hashes):
+    """The run's time, command line and CPU, and the hashes of the cells it simulated."""
+    return [
+        "",
+        f"Run of {started:%Y-%m-%d %H:%M} UTC: `{make}` (`{script}`), one",
+        f"`signoff sim {CONFIG} {benches} --at vdd={','.join(SUPPLIES)} --samples 0`; {cpu_min:.1f}",
+        "CPU-minutes. It simulates a copy of cells/ taken at the start; its files",
+        "(`git hash-object cells/*.spice`):",
+        "",
+    ] + cells_table(hashes) + [""]
+
+
 def cell(fig, name, fmt):
     return fmt.format(fig[name]) if name in fig else "failed"
 
@@ -68,21 +85,12 @@ def write(results, started, cpu_min, hashes, path):
         "against transistors, each at 1.62, 1.8 and 1.98 V. lna_core, ds_out and ds_bias are extracted",
         "with capacitance only, cgm_ref is the schematic.",
         "",
-        "| " + " | ".join(head) + " |",
-        "|" + "---|" * len(head),
-    ] + ["| " + " | ".join(r) + " |" for r in rows]
+    ] + table(head, rows)
     if found:
         least = min(found)
         lines += ["", f"Least IM3 improvement: {least[0]:.2f} dB at {least[1]}, {least[2]} V "
                       f"({len(found)} of {len(POINTS) * len(SUPPLIES)} points read)."]
-    lines += [
-        "",
-        f"Run of {started:%Y-%m-%d %H:%M} UTC: `make grid` (`python3 study/grid.py`), one",
-        f"`signoff sim {CONFIG} twotone replica --at vdd=1.62,1.8,1.98 --samples 0`; {cpu_min:.1f}",
-        "CPU-minutes. It simulates a copy of cells/ taken at the start; its files",
-        "(`git hash-object cells/*.spice`):",
-        "",
-    ] + cells_table(hashes) + [""]
+    lines += footer(started, "make grid", "python3 study/grid.py", "twotone replica", cpu_min, hashes)
     path.write_text("\n".join(lines))
 
 
@@ -121,22 +129,14 @@ def write_model(results, started, cpu_min, hashes, path):
         "`study/grid.md`. lna_core, ds_out and ds_bias are extracted with capacitance only, cgm_ref is",
         "the schematic. The specification asks for the module within 2 dB of the transistors.",
         "",
-        "| " + " | ".join(head) + " |",
-        "|" + "---|" * len(head),
-    ] + ["| " + " | ".join(r) + " |" for r in rows]
+    ] + table(head, rows)
     if found:
         worst = max(found)
         over = [f"{p} {v} V" for e, p, v in found if e > 2]
         lines += ["", f"Largest error: {worst[0]:.2f} dB at {worst[1]}, {worst[2]} V ({len(found)} of "
                       f"{len(results)} points read); over 2 dB: {', '.join(over) or 'none'}."]
-    lines += [
-        "",
-        f"Run of {started:%Y-%m-%d %H:%M} UTC: `make grid-model` (`python3 study/grid.py --bench model`),",
-        f"one `signoff sim {CONFIG} model --at vdd=1.62,1.8,1.98 --samples 0`; {cpu_min:.1f}",
-        "CPU-minutes. It simulates a copy of cells/ taken at the start; its files",
-        "(`git hash-object cells/*.spice`):",
-        "",
-    ] + cells_table(hashes) + [""]
+    lines += footer(started, "make grid-model", "python3 study/grid.py --bench model", "model", cpu_min,
+                    hashes)
     path.write_text("\n".join(lines))
 
 

@@ -44,8 +44,8 @@ the schematic. The specification asks for the module within 2 dB of the transist
 
 Largest error: 1.69 dB at ff_p85, 1.98 V (33 of 33 points read); over 2 dB: none.
 
-Run of 2026-12-26 12:05 UTC: `make grid-model` (`python3 study/grid.py --bench model`),
-one `signoff sim study/grid.toml model --at vdd=1.62,1.8,1.98 --samples 0`; 251.4
+Run of 2026-12-26 12:05 UTC: `make grid-model` (`python3 study/grid.py --bench model`), one
+`signoff sim study/grid.toml model --at vdd=1.62,1.8,1.98 --samples 0`; 251.4
 CPU-minutes. It simulates a copy of cells/ taken at the start; its files
 (`git hash-object cells/*.spice`):
 
