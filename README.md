@@ -101,8 +101,9 @@ hands on the same way at 7 us. The whole `.ci/run` of commit 672dd5c (an earlier
 minutes and 132.3 CPU-minutes on eight cores with nothing else running (`doc/cpu.md`), and that of
 a124c0b, alone on the machine on 2026-12-26, 48.5 minutes and 280.7 CPU-minutes. The run of 260d5bc
 above, with the model bench at two crossings more and its two tones at 2 ps, took 68.3 minutes and
-278.5 CPU-minutes while `make grid-model` and one long two-tone run shared the cores, so its
-time says little of CI's own cost.
+278.5 CPU-minutes while `make grid-model` and one long two-tone run shared the cores; a clean
+clone of 306bfc7 (documents changed since) then ran `.ci/run` alone in 31.4 minutes and 190.0
+CPU-minutes, 2026-12-26 13:20 to 13:51 UTC, with every row's figure as in the table.
 
 ## Model and production IIP3
 
