@@ -117,7 +117,8 @@ the matched input resistance and the input noise (`make model`). Its K3 and K5 h
 K9 at -30 dBm per tone: two tones there give the module the fit's fundamental and IM3, so K7 and K9
 are not dropped. The bench runs the model and the transistors through the same two-tone transient
 at 2 ps steps, and the row model_iip3 holds the two within 2 dB at the three corners, as do the rows of
-`signoff/lna_crossing.toml` at ss, 1.8 V, -40 C and ff, 1.98 V, -40 C, where the cancellation is deepest.
+`signoff/lna_crossing.toml` at ss, 1.8 V, -40 C and ff, 1.98 V, -40 C, where the cancellation is deepest,
+read over the first 60 ns; once the bias has followed the tones the model misses there.
 `doc/datasheet.md` has the coefficients and errors at each corner, `study/grid_model.md` the
 module against the transistors at 33 points of process, temperature and supply (`make
 grid-model`), and `study/records.md` the model's records against the transistors.

@@ -295,3 +295,6 @@ with wire resistance beside them.
   03:23 to 04:12 UTC; 13 of 30 on the previous law, `study/mismatch_records.md`). The records at
   ss_cold and ff_hot are of the previous law and have not been rerun.
 - The replica ratio errs by 1.86 % at ff_hot against a 1 % target.
+- The model misses by 2.98 dB at ss, 1.8 V, -40 C with high passives against the transistors' read
+  over 410 to 460 ns of one 2 ps run (hand run of 2026-12-26 12:06 to 13:01 UTC; `signoff/pending`,
+  model_iip3_settled).
