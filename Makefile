@@ -75,6 +75,12 @@ grid:
 grid-model:
 	$(PYTHON) study/grid.py --bench model --jobs 3
 
+# the model bench with the transistors' two tones run to 1 us at ss, 1.8 V, -40 and 85 C (outside
+# CI, about two CPU-hours); its report is build/signoff/settled/report.json
+.PHONY: settled
+settled: layout
+	signoff run study/settled.toml
+
 # M1 driven by its own terminal voltages, and g3 of M1 and M3 alone (outside CI)
 .PHONY: probe
 probe:

@@ -149,7 +149,7 @@ def model_twotone(osdi, params, pin, name):
             f"Vtone1 s1 0 dc 0 sin(0 {emf:.6e} {F1:g})\nVtone2 s2 s1 dc 0 sin(0 {emf:.6e} {F2:g})\n"
             "Rsrc s2 rf_in 50\nRload rf_out 0 50\n")
     deck = modelbench.model_deck(str(osdi), params,
-                                 modelbench.TWOTONE_CONTROL.format(name=name + ".txt"), body)
+                                 modelbench.TWOTONE_CONTROL.format(name=name + ".txt", stop="60n"), body)
     modelbench.run(deck, name, str(cwd))
     path = cwd / (name + ".txt")
     rec = waveform.read_wrdata(str(path))

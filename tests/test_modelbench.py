@@ -156,3 +156,10 @@ def test_plan_on_the_transistors_at_ss_with_low_passives():
     assert n == len(levels)
     # the transistors' two-tone IIP3 there is +4.30 dBm
     assert onetone.iip3_dbm(f.k1, f.k3, f.k5, -30.0, f.k7, f.k9) == pytest.approx(4.30, abs=0.5)
+
+
+@pytest.mark.parametrize("stop", [100e-9, 170e-9])
+def test_transistor_run_is_whole_windows_from_150_ns(stop):
+    # the transistors are read over the run's last two 50 ns windows, which start at 50 ns at the earliest
+    with pytest.raises(modelbench.BenchError, match="not a whole number of 50 ns windows"):
+        modelbench.main(["--stop", str(stop)])

@@ -82,8 +82,12 @@ def twotone_body(dut_lines):
 
 # two tones at 2 ps steps: where the auxiliary cancels deepest (ss, 85 C, high passives) the IM3
 # that the 4 ps step read moved by 6 dB from one 50 ns window to the next (doc/failures.md)
-TWOTONE_CONTROL = "\n".join([TIGHT, "save v(rf_out)", "tran 2p 60n 0 2p", "linearize v(rf_out)",
+TWOTONE_CONTROL = "\n".join([TIGHT, "save v(rf_out)", "tran 2p {stop} 0 2p", "linearize v(rf_out)",
                              "set wr_vecnames", "wrdata {name} v(rf_out)"])
+# the transistors' two tones are read once the biases have followed them: the later of two 50 ns
+# windows at the run's end is the figure, and the two must agree (doc/failures.md: model IIP3 off
+# the settled transistors); the module has no bias, and is read over 10 to 60 ns
+TR_STOP = 200e-9
 
 
 def noise_deck(env):
@@ -187,7 +191,11 @@ def main(argv=None):
     ap.add_argument("--aux", choices=["on", "off"], default="on", help="aux_en high or low")
     ap.add_argument("--fit-only", action="store_true",
                     help="one-tone sweep and fit only: no two-tone or noise runs, no model")
+    ap.add_argument("--stop", type=float, default=TR_STOP,
+                    help="the transistors' two-tone run, s: read over its last two 50 ns windows")
     args = ap.parse_args(argv)
+    if args.stop < 150e-9 or abs(args.stop / 50e-9 - round(args.stop / 50e-9)) > 1e-6:
+        raise BenchError(f"--stop {args.stop:g}: not a whole number of 50 ns windows from 150 ns on")
     env = dict(os.environ)
     env["ROOT"] = os.getcwd()
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
@@ -203,7 +211,8 @@ def main(argv=None):
     p1 = start(onetone_deck(env, levels), "onetone", cwd)
     if not args.fit_only:
         p2 = start(transistor_deck(env, twotone_body(""),
-                                   TWOTONE_CONTROL.format(name="tr_twotone.txt")), "tr_twotone", cwd)
+                                   TWOTONE_CONTROL.format(name="tr_twotone.txt", stop=f"{args.stop:.4g}")),
+                   "tr_twotone", cwd)
     finish(p1, "onetone", cwd)
     rows, zin = sweep(cwd, levels)
 
@@ -259,16 +268,17 @@ def main(argv=None):
             "Rload rf_out 0 50 noisy=0")
     model_nf = printed(run(model_deck(osdi, params, noise_ctl, body), "model_noise", cwd),
                        "model_noise", "nf_db")
-    run(model_deck(osdi, params, TWOTONE_CONTROL.format(name="model_twotone.txt"),
+    run(model_deck(osdi, params, TWOTONE_CONTROL.format(name="model_twotone.txt", stop="60n"),
                    twotone_body("")), "model_twotone", cwd)
 
-    def two_tone(name):
+    def two_tone(name, t0):
         rec = waveform.read_wrdata(os.path.join(cwd, name))
-        lv = twotone.levels(rec.time, rec.vector("v(rf_out)"), 10e-9, 2.42e9, 2.44e9,
+        lv = twotone.levels(rec.time, rec.vector("v(rf_out)"), t0, 2.42e9, 2.44e9,
                             path=name)
         return twotone.single_figures(lv, TONE_DBM)
 
-    tr, mo = two_tone("tr_twotone.txt"), two_tone("model_twotone.txt")
+    tr_first, tr = (two_tone("tr_twotone.txt", args.stop - t) for t in (100e-9, 50e-9))
+    mo = two_tone("model_twotone.txt", 10e-9)
     out = {
         "model_k1_re": fit.k1.real, "model_k1_im": fit.k1.imag, "model_k1_db": fig["k1_db"],
         "model_k3_re": fit.k3.real, "model_k3_im": fit.k3.imag,
@@ -280,6 +290,8 @@ def main(argv=None):
         "model_onetone_iip3_dbm": fig["iip3_dbm"],
         "model_iip3_dbm": mo["iip3_dbm"], "model_gain_db": mo["gain_db"],
         "model_tr_iip3_dbm": tr["iip3_dbm"], "model_tr_gain_db": tr["gain_db"],
+        "model_tr_im3_lo_dbm": tr["im3_lo_dbm"], "model_tr_im3_hi_dbm": tr["im3_hi_dbm"],
+        "model_tr_settle_db": abs(tr["iip3_dbm"] - tr_first["iip3_dbm"]),
         "model_nf_db": model_nf, "model_tr_nf_db": tr_nf,
         "iip3_err_db": abs(mo["iip3_dbm"] - tr["iip3_dbm"]),
     }
