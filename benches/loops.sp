@@ -27,9 +27,9 @@ Istep 0 ib1 pwl(0 0 4u 0 4.001u 1u)
 Istep5 s5c 0 pwl(0 0 2u 0 2.001u 1u)
 * 0.1 uA more into the law reference's lv from 6 us (+6 % of Mv1's bias), read at xv
 Istepl 0 xbias.lv pwl(0 0 6u 0 6.001u 0.1u)
-Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k ds_bias
+Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c ds_bias
 Xcore vdd 0 in src tank vb1 vcas lna_core
-Xout vdd 0 tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k vdd vdd ds_out
+Xout vdd 0 tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c vdd vdd ds_out
 Xcoils rf_in in src tank vdd 0 lna_coils
 Rsrc rf_in 0 50
 Rload rf_out 0 50

@@ -1,5 +1,5 @@
 * output_stage: ds_bias and the output stage it biases, by .op: the auxiliary replica loop's offset
-* (s5c against so as sensed) and the auxiliary follower's current against its copy's
+* (s5c against so_r, the sense node) and the auxiliary follower's current against its copy's
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/ds_bias.spice
 .include cells/ds_out.spice
@@ -17,10 +17,10 @@ Rt2 vdd trim2 1k
 Rt1 0 trim1 1k
 Rt0 0 trim0 1k
 
-Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink_b iaux_b so_r s5c so_k ds_bias
+Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink_b iaux_b so_r s5c ds_bias
 
 * OUTPUT STAGE: tank at vdd as through Lt, into 50 ohm
-Xout vdd 0 vdd out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k vdd_aux vdd_rep ds_out
+Xout vdd 0 vdd out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c vdd_aux vdd_rep ds_out
 Rload out 0 50
 
 * AMMETERS: the two currents into the output stage, M5's drains and M5c's
@@ -32,7 +32,7 @@ Vamc vdd vdd_rep 0
 .control
 set num_threads=1
 op
-let ota_offset_mv = abs(v(s5c) - v(so_k))*1000
+let ota_offset_mv = abs(v(s5c) - v(so_r))*1000
 * M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages
 let i5_ua = i(Vam5)*1e6
 let i5c_ua = i(Vamc)*1e6
@@ -41,8 +41,7 @@ let ratio_err_pct = abs(ratio - 1)*100
 let idd_ma = -i(Vdd)*1000
 let isink_ua = i(Vams)*1e6
 let iaux_ua = i(Vama)*1e6
-let tap_mv = (v(so_k) - v(xout.so))*1000
-print ota_offset_mv ratio_err_pct ratio i5_ua i5c_ua idd_ma isink_ua iaux_ua tap_mv
-print v(xout.so) v(so_r) v(s5c) v(so_k) v(vg_main) v(vg_aux) v(vga_i) v(vsink) v(iaux) v(ib1)
+print ota_offset_mv ratio_err_pct ratio i5_ua i5c_ua idd_ma isink_ua iaux_ua
+print v(xout.so) v(so_r) v(s5c) v(vg_main) v(vg_aux) v(vga_i) v(vsink) v(iaux) v(ib1)
 .endc
 .end

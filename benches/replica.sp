@@ -25,9 +25,9 @@ Rload rf_out 0 50
 * THE LNA BLOCK BY BLOCK AS IN lna_top, with ammeters on the auxiliary follower's drains (vdd_aux)
 * and on its copy's (vdd_rep), and on the sink's and the trim's currents into ds_out
 Xref vdd 0 ib1 ib2 cgm_ref
-Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink_b iaux_b so_r s5c so_k ds_bias
+Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink_b iaux_b so_r s5c ds_bias
 Xcore vdd 0 in src tank vb1 vcas lna_core
-Xout vdd 0 tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k vdd_aux vdd_rep ds_out
+Xout vdd 0 tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c vdd_aux vdd_rep ds_out
 Xcoils rf_in in src tank vdd 0 lna_coils
 Vam5 vdd vdd_aux 0
 Vamc vdd vdd_rep 0
@@ -44,12 +44,11 @@ let i5c_ua = i(Vamc)*1e6
 let ratio = 2.5*i5c_ua/i5_ua
 let ratio_err_pct = abs(ratio - 1)*100
 let offset_mv = (v(s5c) - v(xout.so))*1000
-let tap_mv = (v(so_k) - v(xout.so))*1000
 let isink_ua = i(Vams)*1e6
 let iaux_ua = i(Vama)*1e6
 let v_so_mv = v(xout.so)*1000
 let v_so_r_mv = v(so_r)*1000
-print i5_ua i5c_ua ratio ratio_err_pct isink_ua iaux_ua offset_mv tap_mv v_so_mv v_so_r_mv v(vg_aux) v(vg_main) v(vsink) v(iaux) v(ib1)
+print i5_ua i5c_ua ratio ratio_err_pct isink_ua iaux_ua offset_mv v_so_mv v_so_r_mv v(vg_aux) v(vg_main) v(vsink) v(iaux) v(ib1)
 
 * supply sweep of each bias (printed for the reader; the startup row judges settling)
 dc Vdd 1.62 1.98 0.36

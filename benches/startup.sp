@@ -21,9 +21,9 @@ Rt0 0 trim0 1k
 Xref vdd 0 ib1_ref ib2_ref cgm_ref
 Vam1 ib1_ref ib1 0
 Vam2 ib2_ref ib2 0
-Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k ds_bias
+Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c ds_bias
 Xcore vdd 0 in src tank vb1 vcas lna_core
-Xout vdd 0 tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k vdd vdd ds_out
+Xout vdd 0 tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c vdd vdd ds_out
 Xcoils rf_in in src tank vdd 0 lna_coils
 Rsrc rf_in 0 50
 Rload rf_out 0 50

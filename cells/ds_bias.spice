@@ -1,4 +1,4 @@
-.subckt ds_bias vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k
+.subckt ds_bias vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c
 
 * PIN INVERTERS
 XIen_n en_b aux_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -143,12 +143,12 @@ XKgm vgm_i vkg dgm vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 
 XMgm dgm so_r vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=13.92 pd=103.08 ps=103.08   ; deep weak inversion: so_r 0.38 V at ff_hot keeps M4 out of triode (0.30 V there cost 19 dB of IM3 improvement); at ss_cold, 1.62 V, vgm_i then sits 0.05 V under vdd and Mp4 leaves saturation
 XCgm vgm_i vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; 1 pF dominant pole
 
-* AUXILIARY REPLICA LOOP: an OTA holds M5c's source s5c at so as sensed at M5's source strips
-* (so_k), so M5c sees M5's three terminal voltages
+* AUXILIARY REPLICA LOOP: an OTA holds M5c's source s5c at so_r, where M3's copy puts so's quiet
+* level, so M5c sees M5's three terminal voltages while M5's gate bias ignores the tones: sensed at
+* so itself, the loop followed the output's rise under two tones for a microsecond (doc/failures.md)
 * pfet followers lift both inputs by one Vsg, so the nfet pair has headroom at 0.3 V inputs
 XPb1 fr pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.6 as=4.6 pd=19.5 ps=19.5   ; 5 uA; 128 um2: its offset reaches the OTA input as gm(Pb)/gm(Pf), near 0.85
-XPf1 vss so_k fr vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=9.3 as=9.3 pd=37 ps=37   ; matched pair of followers, 256 um2 each for offset
-XCks so_k vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 0.2 pF: with the 11 kohm tap in ds_out, RF stays off the loop's input
+XPf1 vss so_r fr vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=9.3 as=9.3 pd=37 ps=37   ; matched pair of followers, 256 um2 each for offset
 XPb2 f5 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.6 as=4.6 pd=19.5 ps=19.5
 XPf2 vss s5c f5 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=9.3 as=9.3 pd=37 ps=37
 XNa ca fr ta vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=2.32 as=2.32 pd=12.6 ps=12.6   ; input pair

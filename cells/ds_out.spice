@@ -1,4 +1,4 @@
-.subckt ds_out vdd vss tank out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k vdd_aux vdd_rep
+.subckt ds_out vdd vss tank out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c vdd_aux vdd_rep
 
 * MAIN FOLLOWER (strong inversion, gm3 < 0) AND ITS COPY
 * One instance a finger: the kit's models bin on total width, so copies and their originals
@@ -167,7 +167,7 @@ XM5_17 vdd_aux g5 so vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd
 XM5_18 vdd_aux g5 so vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XM5_19 vdd_aux g5 so vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XM5_20 vdd_aux g5 so vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XM5c_1 vdd_rep vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29   ; copy at 1:2.5 beside M5: the auxiliary loop in ds_bias holds s5c at so
+XM5c_1 vdd_rep vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29   ; copy at 1:2.5 beside M5: the auxiliary loop in ds_bias holds s5c at so_r
 XM5c_2 vdd_rep vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XM5c_3 vdd_rep vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XM5c_4 vdd_rep vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
@@ -175,9 +175,6 @@ XM5c_5 vdd_rep vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.72
 XM5c_6 vdd_rep vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XM5c_7 vdd_rep vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XM5c_8 vdd_rep vga_i s5c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
-* so sensed at M5's source strips: the tap carries no current, and the resistor keeps the loop's
-* input (about 0.65 pF) off the RF node
-XRks so so_k vss sky130_fd_pr__res_high_po w=0.35 l=12   ; 11 kohm
 
 * AUXILIARY SINK AND ITS COPY: Md6 takes the trim current from ds_bias; M6, M6c and Md6 share
 * one source strap

@@ -1,8 +1,8 @@
 .subckt lna_top rf_in rf_out aux_en trim2 trim1 trim0 vdd vss
 Xref vdd vss ib1 ib2 cgm_ref
-Xbias vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k ds_bias
+Xbias vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c ds_bias
 Xcore vdd vss in src tank vb1 vcas lna_core
-Xout vdd vss tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k vdd vdd ds_out
+Xout vdd vss tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c vdd vdd ds_out
 Xcoils rf_in in src tank vdd vss lna_coils
 .ends lna_top
 

@@ -261,20 +261,19 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
        configuration carries its wire resistance, and ``make wire`` records the rest.
      - ``doc/cpu.md``; CI's wall and CPU time
    * - V5
-     - A Kelvin tap on so drives the OTA's follower gate and a line into ds_bias: 0.15 to 0.7 dB
-       of S21 and about 1 mV of rectified offset during the tones.
-     - minor
-     - Rks, a res_high_po bar of 11 kohm at M5's source strips, with Cks (0.2 pF) at the OTA's
-       input in ds_bias. By hand the tap loads so by under 0.01 dB.
-     - sparam and twotone benches
+     - Sensing so carries its rise under the tones into the auxiliary gate for a microsecond:
+       IIP3 3 dB under the model.
+     - serious
+     - The OTA senses so_r, M3's copy, which carries no signal (``doc/failures.md``).
+     - model bench; ``make settled``
    * - X1
-     - At ff_hot the auxiliary loop's OTA sits 0.82 to 0.88 mV off (s5c above so_k) on the
+     - At ff_hot the auxiliary loop's OTA sits 0.82 to 0.88 mV off (s5c above so_r) on the
        schematic, so the replica ratio errs by 1.84 % at code 100 and 1.98 % at code 000; 0.5 mV
        more of sense error would fail the 3 % row at code 000.
      - serious
      - Cause found (the load's cascode on the diode side runs at a small Vsd when vga_i sits low)
-       and no fixed resizing holds at both ss_cold and ff_hot (``doc/failures.md``). The tap and
-       s5c are drawn within 0.04 mV of each other and of M5's sources, and the record runs the
+       and no fixed resizing holds at both ss_cold and ff_hot (``doc/failures.md``). so_r and
+       s5c are read within 0.21 mV of M5's sources (``doc/paths.md``), and the record runs the
        replica at codes 000 and 111 with wire resistance. ``signoff/pending`` lists the 1 % target.
      - ``make wire`` (replica at codes 000, 100, 111); listed in ``signoff/pending``
    * - X2

@@ -95,7 +95,7 @@ def ds_bias():
                        (8, 2, *fingers("vga_i", "fr", "cb", 4))], False, True, False)
     la = shared([("la", "om"), ("lb", "om"), ("lb", "om"), ("la", "om")] * 2, "vdd")
     rows["load_p"] = (dummy_ends([(16, 8, s, g) for s, g in la], "vdd"), True, True, False)
-    pf = shared([("fr", "so_k"), ("f5", "s5c"), ("f5", "s5c"), ("fr", "so_k")] * 2, "vss")
+    pf = shared([("fr", "so_r"), ("f5", "s5c"), ("f5", "s5c"), ("fr", "so_r")] * 2, "vss")
     rows["ota_p"] = (dummy_ends([(8, 8, s, g) for s, g in pf], "vdd")
                      + [(8, 2, *fingers("om", "vpc", "la", 8)),
                         (8, 2, *fingers("vga_i", "vpc", "lb", 8))], True, True, False)
@@ -107,7 +107,7 @@ def ds_bias():
             "ispec_n", "misc_n"]
     right = ["mirror_n", "mirror_p", "pair_n", "casc_n", "load_p", "ota_p", "mgm_n"]
     assert sorted(left + right) == sorted(rows)
-    caps = {"L": [("so_k", 10), ("lv", 16), ("vb1", 20), ("vcas", 30)],
+    caps = {"L": [("lv", 16), ("vb1", 20), ("vcas", 30)],
             "R": [("vg_aux", 22), ("vga_i", 22), ("vg_main", 22), ("vgm_i", 22)]}
     res = [("vdd", "vcas", 0.35, 54),
            ("vgm_i", "vg_main", 0.35, 54), ("vga_i", "vg_aux", 0.35, 54)]
@@ -312,7 +312,7 @@ def ds_bias():
         b.box("met4", x1, a, x2 + w2, c)
     # ports
     for net in ["vdd", "vss", "ib1", "ib2", "aux_en", "trim2", "trim1", "trim0", "vb1", "vcas",
-                "vg_main", "vg_aux", "vgm_i", "vga_i", "vsink", "iaux", "so_r", "s5c", "so_k"]:
+                "vg_main", "vg_aux", "vgm_i", "vga_i", "vsink", "iaux", "so_r", "s5c"]:
         side = "L" if ("L", net) in span else "R"
         x, w = lane_x(side, net)
         b.label("met3", net, x + w / 2, sum(span[side, net]) / 2)

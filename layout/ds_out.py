@@ -164,7 +164,7 @@ def ds_out():
 
     # so_r and so straps over the row; so_r on to M3c at the left, so on to Cout at the right
     strap(b, -17.5, y_sr[0], xr + 0.5, y_sr[1], "met3", "met4")
-    b.label("met3", "so_r", -16.5, sum(y_sr) / 2)
+    b.label("met3", "so_r", xr - 0.5, sum(y_sr) / 2)
     cout_x = 64.0
     strap(b, -0.5, y_so[0], cout_x - 1.6, y_so[1], "met3", "met4")     # met3 1.34 off Cout
     b.box("met4", -0.5, y_so[0], cout_x + 1.0, y_so[1])
@@ -246,7 +246,7 @@ def ds_out():
     b.label("met2", "vga_i", m5["x2"] - 0.8, sum(m5["bands"]["vga_i"]) / 2)
 
     # so: one met3 link from the middle of M5's so track down through M6's so track to the so strap,
-    # on five via2 cuts (I5 drops 25 uV there); the tap Rks on a via of its own beside it, in met4
+    # on five via2 cuts (I5 drops 25 uV there)
     xc = (m5["x1"] + m5["x2"]) / 2
     ta = t["so"]
     xl = xc + 1.5
@@ -255,15 +255,6 @@ def ds_out():
     for (ya, yb) in (ta, a6):
         b.box("met3", xl - 1.0, ya, xl + 1.0, yb)
         cuts(b, "via2", xl - 1.0, ya + 0.085, xl + 1.0, yb - 0.085, 0.2, 0.2)
-    stack(b, xc - 0.6, ta[0], xc - 0.2, ta[1], "met2", "met3")
-    b.box("met3", xc - 0.7, ta[0] - 0.05, xc - 0.1, ta[1] + 0.05)
-    stack(b, xc - 0.7, ta[0] - 0.05, xc - 0.1, ta[1] + 0.05, "met3", "met4")
-    rks_x = 56.5
-    rks = res_poly(b, rks_x, 22.0, 0.35, 12, "high")
-    h = rks[1]
-    stack(b, h[0] - 0.2, h[1], h[2] + 0.2, h[3], "met1", "met4")
-    b.box("met4", xc - 0.7, ta[0] - 0.05, h[2] + 0.2, ta[1] + 0.05)
-    b.label("met1", "so_k", rks_x + 0.175, sum(rks[0][1::2]) / 2)
     # s5c: M5c's sources to M6c's drains
     xs5 = 36.0
     s5, s6 = t["s5c"], m6["tracks"]["s5c"]

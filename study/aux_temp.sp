@@ -22,9 +22,9 @@ Rsrc s2 rf_in 50
 
 * THE LNA BLOCK BY BLOCK; study only: the auxiliary gate can be moved off the bias by an ideal source
 Xref vdd 0 ib1 ib2 cgm_ref
-Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vga_b vgm_i vga_i vsink iaux so_r s5c so_k ds_bias
+Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vga_b vgm_i vga_i vsink iaux so_r s5c ds_bias
 Xcore vdd 0 in src tank vb1 vcas lna_core
-Xout vdd 0 tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k vdd vdd ds_out
+Xout vdd 0 tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c vdd vdd ds_out
 Xcoils rf_in in src tank vdd 0 lna_coils
 Rload rf_out 0 50
 Rlink vga_b vg_aux 1

@@ -29,9 +29,9 @@ Rsrc s2 rf_in 50
 
 * THE LNA, block by block as in lna_top with its coils; ds_bias's own vg_main and vg_aux drive nothing
 Xref vdd 0 ib1 ib2 cgm_ref
-Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main_t vg_aux_t vgm_i vga_i vsink iaux so_r s5c so_k ds_bias
+Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main_t vg_aux_t vgm_i vga_i vsink iaux so_r s5c ds_bias
 Xcore vdd 0 in src tank vb1 vcas lna_core
-Xout vdd 0 tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k vdd vdd ds_out
+Xout vdd 0 tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c vdd vdd ds_out
 Xcoils rf_in in src tank vdd 0 lna_coils
 Rload rf_out 0 50
 

@@ -39,9 +39,9 @@ Vtone2 s2 s1 dc 0 sin(0 20m 2.44e9)
 Rsrc s2 rf_in 50
 
 Xref vdd 0 ib1 ib2 cgm_ref
-Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k ds_bias
+Xbias vdd 0 ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c ds_bias
 Xcore vdd 0 in src tank vb1 vcas lna_core_probe
-Xout vdd 0 tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k vdd vdd ds_out
+Xout vdd 0 tank rf_out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c vdd vdd ds_out
 Xcoils rf_in in src tank vdd 0 lna_coils
 Rload rf_out 0 50
 

@@ -25,16 +25,16 @@ temperature.
                   |   |                                        M4 sink, M6 aux sink on so,
  cgm_ref --ib1,ib2--> ds_bias --vb1, vcas--> lna_core              copies M3c M4c M5c M6c beside them
  (cascoded beta       ds_bias --vg_main, vg_aux, vgm_i, vga_i, and the currents vsink, iaux--> ds_out
-  multiplier)         ds_bias <--so_r, s5c, so_k (sensed at M5's sources)-- ds_out
+  multiplier)         ds_bias <--so_r (M3's copy: so's quiet level), s5c-- ds_out
                       ds_bias <-- aux_en, trim2..0 (static CMOS pins)
 ```
 
 | cell | ports | contents |
 |---|---|---|
 | `cgm_ref` | vdd vss ib1 ib2 | cascoded beta multiplier (K = 4, res_high_po) with start-up; two 20 uA outputs |
-| `ds_bias` | vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k | M1 replica, cascode gate, Ispec cell with cascoded mirrors on a buffered rail (pgs_b) and start-up clamps, the auxiliary current's temperature law with its reference (an lvt Vgs across a chain of equal poly bars), the sink's 0.33 mA (vsink) and the trim current (iaux) sent to ds_out, the two replica loops (Mgm holds so_r; the OTA holds s5c at so_k) and the gate filters, 3-bit trim, enable (drawn) |
+| `ds_bias` | vdd vss ib1 ib2 aux_en trim2 trim1 trim0 vb1 vcas vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c | M1 replica, cascode gate, Ispec cell with cascoded mirrors on a buffered rail (pgs_b) and start-up clamps, the auxiliary current's temperature law with its reference (an lvt Vgs across a chain of equal poly bars), the sink's 0.33 mA (vsink) and the trim current (iaux) sent to ds_out, the two replica loops (Mgm holds so_r; the OTA holds s5c at so_r) and the gate filters, 3-bit trim, enable (drawn) |
 | `lna_core` | vdd vss in src tank vb1 vcas | Cin, Rb1, Cex, Rg1 (M1's gate resistance), M1, M2, C1, Rt (drawn) |
-| `ds_out` | vdd vss tank out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c so_k vdd_aux vdd_rep | Cc3, Cc5, Rg3, Rg5, M3 and its copy M3c in two isolated p-wells, M4 with M4c and the diode Md4 on one source strap, M5 (drains on vdd_aux) beside its copy M5c (drains on vdd_rep), M6 with M6c and the diode Md6 on one strap, the tap Rks from so at M5's sources to so_k, Cout (drawn) |
+| `ds_out` | vdd vss tank out vg_main vg_aux vgm_i vga_i vsink iaux so_r s5c vdd_aux vdd_rep | Cc3, Cc5, Rg3, Rg5, M3 and its copy M3c in two isolated p-wells, M4 with M4c and the diode Md4 on one source strap, M5 (drains on vdd_aux) beside its copy M5c (drains on vdd_rep), M6 with M6c and the diode Md6 on one strap, the so_r pin at the far end of M4c's strap, Cout (drawn) |
 | `lna_top` | rf_in rf_out aux_en trim2 trim1 trim0 vdd vss | the four cells and the coils; ties vdd_aux and vdd_rep to vdd |
 | `lna_coils` | rf_in in src tank vdd vss | the three off-core coils: Lg 6.8 nH, Ls 0.85 nH, Lt 1.7 nH, the one definition every bench uses |
 | `ind_q10` | a b | lumped coil, series R for Q = 10 at 2.44 GHz |
@@ -204,8 +204,8 @@ resistance on lna_core and ds_out made one two-tone pair cost 3.2 times as much 
 | block | row of its own (wire resistance extracted) | drawn | matching |
 |---|---|---|---|
 | lna_core | noise figure of the core with its coils into the followers' input, at most 5 dB | M1 and M2 as 50 shared 3 um fingers, M1's gate contacted at both ends, src and tank on met3 and met4 straps across the row with the src pin at mid-row | M1 and M2 share their drain-source strips |
-| ds_out | the auxiliary follower's current against 2.5 times its copy's, within 3 % | M3 and M3c in two isolated p-wells side by side, M4 with M4c and Md4, M5 with M5c, M6 with M6c and Md6, Cout as four MIM units; vdd, so and vss on met3 and met4 straps | each original and its copy interleaved in one row of unit fingers on one source strap; the tap so_k on M5's source strips |
-| ds_bias | auxiliary loop offset at most 1.5 mV, driving the output stage | 125 devices in two stacks of rows either side of a met3 channel, wide source tracks where a rail feeds a mirror | Ispec, law and trim units in one array with end dummies; OTA pair and followers in common centroid |
+| ds_out | the auxiliary follower's current against 2.5 times its copy's, within 3 % | M3 and M3c in two isolated p-wells side by side, M4 with M4c and Md4, M5 with M5c, M6 with M6c and Md6, Cout as four MIM units; vdd, so and vss on met3 and met4 straps | each original and its copy interleaved in one row of unit fingers on one source strap; so_r read at the far end of M4c's strap, within 0.21 mV of M5's sources at the three corners |
+| ds_bias | auxiliary loop offset at most 1.5 mV, driving the output stage | 124 devices in two stacks of rows either side of a met3 channel, wide source tracks where a rail feeds a mirror | Ispec, law and trim units in one array with end dummies; OTA pair and followers in common centroid |
 
 ![lna_core](layout/lna_core.png)
 ![ds_out](layout/ds_out.png)

@@ -20,7 +20,7 @@ without per-part trim for the nominal part, where a fixed gate voltage loses it.
                   Rb1      Ls 0.85 nH               +-- Cc5 -- M5 aux (weak inversion) -----+
  cgm_ref --ib1, ib2--> ds_bias --vb1, vcas--> lna_core
                        ds_bias --vg_main, vg_aux, vgm_i, vga_i and the currents vsink, iaux--> ds_out
-                       ds_bias <--so_r, s5c, so_k-- ds_out (copies of M3, M4, M5, M6 beside them)
+                       ds_bias <--so_r, s5c-- ds_out (copies of M3, M4, M5, M6 beside them)
                        ds_bias <-- aux_en, trim2..0
 ```
 

@@ -121,11 +121,13 @@ fingers of a strip; what reaches the mirror is read from the device currents: ag
 M4/Md4 rises by 0.20 % and M4c/Md4 by 0.18 %. The band on vsink carries no DC (the feed lands on Md4's
 drains), so the 116 gates sit within 1 uV.
 
-M5's 20 sources spread by 0.03 mV on the metal (0.12 mV at the terminals) and the tap so_k reads
-0.01 mV under their mean: it leaves M5's so track on a via of its own, beside the five via2 cuts that
-carry I5 down to M6. s5c is within 0.04 mV of so_k. copies_ratio in that run: 0.13 % at tt, 1.71 % at
-ss_cold and 1.49 % at ff_hot (on the schematic, `signoff sim ... --schematic`: 0.10, 1.91 and 1.45 %,
-where the ds_bias loop's offset of 0.55 to 0.66 mV dominates).
+M5's 20 sources spread by 0.03 mV on the metal. The auxiliary loop senses so_r, read at the far
+end of its strap from M3c, past M4c's last drain, where it sits within 0.21 mV of the mean of M5's
+sources (+0.11 mV at tt, +0.21 at ss_cold, -0.01 at ff_hot); M5c's sources sit 0.06 to 0.18 mV above
+s5c. Read at M3c's end of the strap, so_r sat 0.8 to 0.9 mV above M5's sources and copies_ratio
+read 2.78 % at tt and 3.56 % at ff_hot. copies_ratio in the run of the present drawing: 0.69 % at
+tt, 0.84 % at ss_cold and 1.82 % at ff_hot (`signoff run signoff/ds_out.toml`, 2026-12-26 19:05
+UTC), where the ds_bias loop's offset of 0.04 to 0.66 mV dominates at ff_hot.
 
 Every strap is inside the open_pdks estimated current densities: vdd 8.9 mA in 4 um of met3 and met4
 (12 mA), so 6.4 mA in 5 um (15 mA), so_r 2.6 mA in 3 um (9 mA), vss 9.4 mA in 5 um of met1 to met4
