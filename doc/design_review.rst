@@ -36,7 +36,7 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - The copy M5c has its drain on vdd like M5, its gate on the same filtered node, and its
        source held at the replica of ``so`` by an OTA loop; the loop's inputs are lifted by
        matched pfet followers. The bench reads I5/I6 with ammeters on M5's and M6's own pins, since
-       extraction renames devices: 0.12 % at tt and 1.86 % at ff_hot (clean-clone CI run). The planted
+       extraction renames devices: 0.12 % at tt and 1.79 % at ff_hot (clean-clone CI run). The planted
        fault aux_copy_diode, the copy wired as a diode, is caught by this row.
      - row replica_ratio (bench replica, .op, every corner)
    * - R3
@@ -55,7 +55,7 @@ Figures quoted here come from the sign-off run whose table is in README.md, unle
      - serious
      - Output-stage replica at 1:2.5, one instance a finger, drains matched; the Ispec cell's
        devices were enlarged after a first mismatch run moved the main follower's current by
-       up to 40 %. The worst of 30 samples at tt keeps 7.98 dB.
+       up to 40 %. The worst of 30 samples at tt keeps 7.21 dB.
      - row im3_improvement_mismatch (30 samples)
    * - R6
      - With VDD ending at exactly 1.62 V, a measured crossing may never fire.

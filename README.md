@@ -50,60 +50,63 @@ ds_bias, so there is no RTL, no OpenROAD flow, no Icarus reset test and no logic
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit 260d5bc
-with an empty HOME, on 2026-12-26 from 12:10 to 13:07 UTC (its `spec/table.md` and
+Figures from `signoff run signoff/lna.toml` as `.ci/run` ran it on a clean clone of commit a04ffa1
+with an empty HOME, on 2026-12-26 from 19:53 to 21:20 UTC (its `spec/table.md` and
 `spec/values.csv`, turned into this table by `tools/results_table.py`). lna_core, ds_out and
 ds_bias are simulated from their extracted layouts (capacitance only) and cgm_ref from its
 schematic (the Netlists column); signoff's status reads "on the schematic" because cgm_ref has no
 layout. The model rows come from the Verilog-A model fitted at each corner. The three block
 configurations passed DRC, LVS and their own rows on their extraction with wire resistance, and
 the two planted circuit faults and the two layout faults were caught. `signoff/lna_crossing.toml`
-read 9.16 dB of IM3 improvement at ff, 27 C, 1.8 V with high passives, and 9.17, 10.58 and 18.66 dB
+read 9.13 dB of IM3 improvement at ff, 27 C, 1.8 V with high passives, and 9.28, 10.66 and 18.73 dB
 at ff, -40 C with low passives at 1.62, 1.8 and 1.98 V, against the specification's 6 dB, and the
-model within 1.64 dB of the transistors at ss, 1.8 V, -40 C with high passives and 0.26 dB at ff,
+model within 0.35 dB of the transistors at ss, 1.8 V, -40 C with high passives and 0.47 dB at ff,
 1.98 V, -40 C with low passives, against its 2 dB.
 `doc/wire.md` has the LNA's short benches and two-tone pair with the blocks' wire resistance beside
 the figures of an earlier run (an earlier law: Mgx at 17 fingers, V0 from one poly resistor). The
-model rows' worst is 1.69 dB at ff_hot, against its 2 dB limit. The verdict was SIGNOFF PASS for
+model rows' worst is 1.77 dB at ff_hot, against its 2 dB limit. The verdict was SIGNOFF PASS for
 every configuration. The two-tone figures at ss_cold carry up to 1.8 dB of numerical error from the
 4 ps step (`signoff/pending`, `doc/failures.md`; `study/twotone_cost.md`, runs of 2026-12-25
 00:21 to 02:42 UTC on the circuit before the law was raised); no row is near its limit there.
 
 | Row | Limit | tt | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
-| s21: S21 at 2.44 GHz | at least 9 | 13.26 | 11.646 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 4.332 | 4.0967 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 13.36 | 13.355 | dB | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 7.978 to 18.83 | 7.9775 | dB | tt sample 12 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 2.938 | 3.2377 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| s21: S21 at 2.44 GHz | at least 9 | 13.27 | 11.653 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | at least -8 | 4.479 | 4.0273 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | at least 6 | 13.62 | 13.515 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | at least 6 | 7.211 to 19.36 | 7.2114 | dB | tt sample 14 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | at most 5 | 2.943 | 3.2443 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
 | s11: S11, worst over 2.40 to 2.48 GHz | at most -6 | -23.82 | -17.379 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| power: supply power at typical | at most 30 | 26.93 | 26.926 | mW | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.1269 | 1.6866 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 1.687 | 2.8094 | us | ss_cold tramp=1e-06 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.089 | 1.0662 |  | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 3.08e-05 | 3.0795e-05 | mV | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 13.27 | 11.62 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | 6.444 | 6.4438 | dBm | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 4.332 | 4.0967 | dBm | ss_cold | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 13.36 | 13.355 | dB | tt | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | at most 3 | 0.1213 | 1.864 | % | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| loop_stability: overshoot of the step responses of the two replica loops and the law's reference loop (20 % is a phase margin near 48 degrees) | at most 20 | 4.197 | 5.5812 | % | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.4469 | dB | ss_cold temp=85 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | at least 9 | 13.26 | 11.634 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
-| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1 to K9, fitted up to the level where the gain has moved 1 % (the sweep extended to -13 dBm at most), from the model bench, bounded by the IIP3 limit | at least -8 | 4.492 | 3.8315 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| power: supply power at typical | at most 30 | 26.92 | 26.924 | mW | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | at most 2 | 0.04327 | 1.7739 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | at most 10 | 0 to 1.802 | 2.6289 | us | ss_cold tramp=1e-06 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | at least 1 | 1.089 | 1.0664 |  | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | at most 1 | 3.091e-05 | 3.0911e-05 | mV | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | at least 9 | 13.27 | 11.627 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | at least -8 | 6.288 | 6.2884 | dBm | tt | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | at least -3 | 4.479 | 4.0273 | dBm | ss_cold | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | at least 10 | 13.62 | 13.62 | dB | tt | met on the schematic (stretch) | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | at most 3 | 0.1175 | 1.7897 | % | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| loop_stability: overshoot of the step responses of the two replica loops and the law's reference loop (20 % is a phase margin near 48 degrees) | at most 20 | 6.491 | 6.8891 | % | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | at most 5 |  | 4.4501 | dB | ss_cold temp=85 | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | at least 9 | 13.27 | 11.641 | dB | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_settled: the transistors' two-tone IIP3 in the model bench over 100 to 150 ns against 150 to 200 ns, the window that model_iip3 reads: the biases have followed the tones | at most 0.2 | 0.0008427 | 0.0014245 | dB | ff_hot | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
+| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1 to K9, fitted up to the level where the gain has moved 1 % (the sweep extended to -13 dBm at most), from the model bench, bounded by the IIP3 limit | at least -8 | 4.572 | 3.7896 | dBm | ss_cold | met on the schematic | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref |
 
 The power-on row runs in two transients: the supply ramp from 0 V with no operating point at the
 solver's own steps (`benches/ramp.sp`), then the two tones at 4 ps from the ramp's node voltages at
 3 us (`benches/poweron.sp`, handed on by `tiltproof/handoff.py`). On the circuit of 2026-12-25
 00:30 UTC it read +9.30 dBm, within 0.01 dB of one 4 ps run from the ramp on made outside CI the
-day before (`doc/failures.md`); in the CI run above it reads +6.44 dBm. The idle bench
+day before (`doc/failures.md`); in the CI run above it reads +6.29 dBm. The idle bench
 hands on the same way at 7 us. The whole `.ci/run` of commit 672dd5c (an earlier law) took 21.7
 minutes and 132.3 CPU-minutes on eight cores with nothing else running (`doc/cpu.md`), and that of
-a124c0b, alone on the machine on 2026-12-26, 48.5 minutes and 280.7 CPU-minutes. The run of 260d5bc
-above, with the model bench at two crossings more and its two tones at 2 ps, took 68.3 minutes and
-278.5 CPU-minutes while `make grid-model` and one long two-tone run shared the cores; a clean
-clone of 306bfc7 (documents changed since) then ran `.ci/run` alone in 31.4 minutes and 190.0
-CPU-minutes, 2026-12-26 13:20 to 13:51 UTC, with every row's figure as in the table.
+a124c0b, alone on the machine on 2026-12-26, 48.5 minutes and 280.7 CPU-minutes. With the model
+bench at two crossings more and its two tones at 2 ps, a clean clone of 306bfc7 ran it alone in 31.4
+minutes and 190.0 CPU-minutes (2026-12-26 13:20 to 13:51 UTC). The run
+of a04ffa1 above, whose model bench runs the transistors' two tones for 200 ns in place of 60 ns
+(eight model bench runs, the planted fault mp1_finger_width's three among them), took 86.9 minutes
+and 403.7 CPU-minutes while two 1 us model benches (`make settled`) and four more shared the
+cores; it was not timed alone.
 
 ## Model and production IIP3
 
@@ -115,13 +118,15 @@ for a part whose gain has not moved 1 % by then, goes on in 1 dB steps up to -13
 under 0.05 dB there is refused. `model/lna.va` is the Verilog-A model that carries K1, K3 and K5,
 the matched input resistance and the input noise (`make model`). Its K3 and K5 hold the fit's K1 to
 K9 at -30 dBm per tone: two tones there give the module the fit's fundamental and IM3, so K7 and K9
-are not dropped. The bench runs the model and the transistors through the same two-tone transient
-at 2 ps steps, and the row model_iip3 holds the two within 2 dB at the three corners, as do the rows of
-`signoff/lna_crossing.toml` at ss, 1.8 V, -40 C and ff, 1.98 V, -40 C, where the cancellation is deepest,
-read over the first 60 ns; once the bias has followed the tones the model misses there.
-`doc/datasheet.md` has the coefficients and errors at each corner, `study/grid_model.md` the
-module against the transistors at 33 points of process, temperature and supply (`make
-grid-model`), and `study/records.md` the model's records against the transistors.
+are not dropped. The bench runs the model and the transistors through the same two tones at 2 ps
+steps; the transistors run for 200 ns and are read over the last 50 ns, once the biases have
+followed the tones (the row model_settled holds the last two windows within 0.2 dB). The row
+model_iip3 holds the two within 2 dB at the three corners, as do the rows of
+`signoff/lna_crossing.toml` at ss, 1.8 V, -40 C and ff, 1.98 V, -40 C, where the cancellation is
+deepest, and `make settled` (`study/settled.toml`) holds them over 950 to 1000 ns of a 1 us run at
+ss, 1.8 V, -40 and 85 C. `doc/datasheet.md` has the coefficients and errors at each corner,
+`study/grid_model.md` the module against the transistors at 33 points of process, temperature and
+supply (`make grid-model`), and `study/records.md` the model's records against the transistors.
 
 ## Tracking bias against fixed gates
 

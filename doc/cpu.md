@@ -36,6 +36,10 @@ so a run's CPU time is above what it takes alone. The crossing kept as a row
 | lna_core/faults/m1_source_strap/run | core_noise | 3 | 0 to 1 | 0.0 |
 | all | | | | 131.3 |
 
+The model bench has since run the transistors' two tones for 200 ns at 2 ps in place of 60 ns at
+4 ps. The clean-clone CI run of a04ffa1 (2026-12-26 19:53 to 21:20 UTC) took 86.9 minutes and 403.7
+CPU-minutes with other runs on the cores; it was not sampled, and no run alone has been timed since.
+
 The run before it, of 8b5587e (the same circuit; every figure of the LNA's values.csv equal),
 went 12:06 to 12:55 UTC with seven record runs beside it on the same cores and took 49.0 minutes
 and 184.0 CPU-minutes: sharing the cores inflates a run's CPU time, so only a run on a quiet machine

@@ -520,3 +520,27 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   -100.5 dBm. The bench reads the first window, where the module is 1.64 dB off; against the later
   one it is 2.98 dB off, and the settled figure was not run (model_iip3_settled in
   `signoff/pending`).
+
+## Model IIP3 off the settled transistors at ss, -40 C
+- Seen: the model bench read the transistors' two tones over 10 to 60 ns from the operating
+  point. Run to 1 us at ss, 1.8 V, -40 C with high passives (the bench's decks at 3 ps by hand,
+  2026-12-26 18:13 to 19:04 UTC), their IIP3 read +12.68 dBm over 10 to 60 ns, +11.98 over 300 to
+  350 ns and +11.27 over 950 to 1000 ns, 3.05 dB under the module's +14.32 dBm; the lower IM3 fell
+  to -119.0 dBm and the upper rose to -100.4 dBm, and vg_aux rose by 0.91 mV over the run.
+- Cause: under the tones so's mean rises about 1 mV above its quiet level (M3's square law at a
+  fixed sink current). The auxiliary loop held s5c at so as tapped at M5's sources, so vga_i rose
+  within 100 ns and vg_aux followed through its gate filter for a microsecond: the auxiliary's DC
+  current was held while its response at the 20 MHz beat was not. A memoryless module fitted from
+  one-tone runs read from 6 ns cannot give that. Design review V5 had named the 1 mV.
+- Fix: the loop's OTA senses so_r, where the main replica loop holds M3's copy at so's quiet level
+  and no signal reaches; the tap Rks and Cks are gone. Read at M3c's end of its strap, so_r sat 0.8
+  to 0.9 mV above M5's sources with ds_out's wire resistance (copies_ratio 3.56 % at ff_hot), so
+  the so_r pin sits at the strap's far end (`doc/paths.md`). The same decks on the new sense: +13.14
+  dBm over 10 to 60 ns and +13.24 dBm over 950 to 1000 ns, vg_aux within 0.08 mV, IM3 -108.7 and
+  -104.3 dBm. The model bench now reads the transistors over 150 to 200 ns and rows hold its last
+  two windows within 0.2 dB; `make settled` holds the model to the 950 to 1000 ns read. In the
+  clean-clone CI run of a04ffa1 (2026-12-26 19:53 to 21:20 UTC) the model reads 0.04, 0.03 and
+  1.77 dB off at tt, ss_cold and ff_hot, 0.35 dB at ss, 1.8 V, -40 C and 0.47 dB at ff, 1.98 V,
+  -40 C, the two windows within 0.01 dB everywhere. Sensing so_r brings M3 against M3c into the
+  auxiliary's sense error; the worst of 30 mismatch samples at tt reads 7.21 dB against 7.98 dB
+  before, still above the specification's 6 dB.

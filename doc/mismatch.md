@@ -301,8 +301,10 @@ is mended only with the cancellation at that crossing (cancellation_over_process
 ## With the law's reference from a Vgs
 
 The law's V0 now comes from a ratio of poly bars and an lvt Vgs (`doc/cancellation.md`). The tt
-nominal is 13.36 dB and the worst of 30 at tt 7.98 dB (sample 12) in the clean-clone CI run of
-5ba12c8, still just under the 8 dB design target. At the crossing ff, 27 C, 1.8 V with high passives
+nominal was 13.36 dB and the worst of 30 at tt 7.98 dB (sample 12) in the clean-clone CI run of
+5ba12c8. With the auxiliary loop sensing so_r, M3's copy, in place of so, M3 against M3c joins
+the auxiliary's sense error: nominal 13.62 dB and worst 7.21 dB (sample 14) in the clean-clone CI
+run of a04ffa1, under the 8 dB design target. At the crossing ff, 27 C, 1.8 V with high passives
 the nominal rose from 6.60 to 9.16 dB, and 30 samples read 5.15 to 13.85 dB (median 9.0): 2 fall
 under the specification's 6 dB, against 13 before (`signoff sim study/mismatch_records.toml twotone --corner ff_rchigh`, run of 2026-12-26 03:23 to 04:12 UTC, extracted with capacitance only). The
 records at ss_cold and ff_hot above are of the previous law and have not been rerun.
