@@ -76,7 +76,7 @@ grid-model:
 	$(PYTHON) study/grid.py --bench model --jobs 3
 
 # the model bench with the transistors' two tones run to 1 us at ss, 1.8 V, -40 and 85 C (outside
-# CI, about two CPU-hours); its report is build/signoff/settled/report.json
+# CI, over two CPU-hours); its report is build/signoff/settled/report.json
 .PHONY: settled
 settled: layout
 	signoff run study/settled.toml

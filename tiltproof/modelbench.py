@@ -85,8 +85,8 @@ def twotone_body(dut_lines):
 TWOTONE_CONTROL = "\n".join([TIGHT, "save v(rf_out)", "tran 2p {stop} 0 2p", "linearize v(rf_out)",
                              "set wr_vecnames", "wrdata {name} v(rf_out)"])
 # the transistors' two tones are read once the biases have followed them: the later of two 50 ns
-# windows at the run's end is the figure, and the two must agree (doc/failures.md: model IIP3 off
-# the settled transistors); the module has no bias, and is read over 10 to 60 ns
+# windows at the run's end is the figure, and rows hold the two together (doc/failures.md: model
+# IIP3 off the settled transistors); the module has no bias, and is read over 10 to 60 ns
 TR_STOP = 200e-9
 
 

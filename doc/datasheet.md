@@ -61,7 +61,7 @@ high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, from `signoff run signoff/lna.toml` as
-`.ci/run` ran it on a clean clone (commit 260d5bc, 2026-12-26 12:10 to 13:07 UTC, an empty HOME), turned into this table by
+`.ci/run` ran it on a clean clone (commit a04ffa1, 2026-12-26 19:53 to 21:20 UTC, an empty HOME), turned into this table by
 `python3 tools/results_table.py --datasheet`. Min and Max are over the corners (and samples) the
 row runs at; Typ is the value at tt. lna_core, ds_out and ds_bias are simulated from their extracted
 layouts (capacitance only) and cgm_ref from its schematic (the Source column). signoff's status says "on the
@@ -70,33 +70,34 @@ trim code 100 with aux_en high unless said.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| s21: S21 at 2.44 GHz | tt, ss_cold, ff_hot | 11.646 | 13.26 | 13.261 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| iip3: IIP3 from a two-tone transient at -30 dBm per tone | tt, ss_cold, ff_hot | 4.0967 | 4.332 | 7.1631 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | tt, ss_cold, ff_hot | 13.355 | 13.36 | 20.203 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | 30 mismatch samples at tt | 7.9775 | 7.978 to 18.83 | 18.826 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | 2.9381 | 2.938 | 3.2377 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| s11: S11, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | -23.819 | -23.82 | -17.379 | at most -6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| power: supply power at typical | tt | 26.926 | 26.93 | 26.926 | at most 30 | mW | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.013188 | 0.1269 | 1.6866 | at most 2 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | tt, ss_cold, ff_hot; tramp 1e-06 s, 0.001 s | 0 | 0 to 1.687 | 2.8094 | at most 10 | us | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | tt, ss_cold, ff_hot | 1.0662 | 1.089 | 1.1103 | at least 1 |  | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.381e-05 | 3.08e-05 | 3.0795e-05 | at most 1 | mV | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | tt, ss_cold, ff_hot | 11.62 | 13.27 | 13.267 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | tt | 6.4438 | 6.444 | 6.4438 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| iip3_stretch: stretch: IIP3 at least -3 dBm | tt, ss_cold, ff_hot | 4.0967 | 4.332 | 7.1631 | at least -3 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
-| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | tt | 13.355 | 13.36 | 13.355 | at least 10 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
-| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | tt, ss_cold, ff_hot | 0.12131 | 0.1213 | 1.864 | at most 3 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| loop_stability: overshoot of the step responses of the two replica loops and the law's reference loop (20 % is a phase margin near 48 degrees) | tt, ss_cold, ff_hot | 0.12471 | 4.197 | 5.5812 | at most 20 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | ss_cold; temp 85 C | 4.4469 |  | 4.4469 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | tt, ss_cold, ff_hot | 11.634 | 13.26 | 13.264 | at least 9 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
-| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1 to K9, fitted up to the level where the gain has moved 1 % (the sweep extended to -13 dBm at most), from the model bench, bounded by the IIP3 limit | tt, ss_cold, ff_hot | 3.8315 | 4.492 | 8.8854 | at least -8 | dBm | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| s21: S21 at 2.44 GHz | tt, ss_cold, ff_hot | 11.653 | 13.27 | 13.267 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| iip3: IIP3 from a two-tone transient at -30 dBm per tone | tt, ss_cold, ff_hot | 4.0273 | 4.479 | 6.9965 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| im3_improvement: IM3 with the auxiliary follower disabled, less IM3 with it enabled | tt, ss_cold, ff_hot | 13.515 | 13.62 | 19.845 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| im3_improvement_mismatch: IM3 improvement in each of 30 fixed-seed mismatch samples at typical | 30 mismatch samples at tt | 7.2114 | 7.211 to 19.36 | 19.363 | at least 6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| nf: noise figure from .noise, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | 2.9428 | 2.943 | 3.2443 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| s11: S11, worst over 2.40 to 2.48 GHz | tt, ss_cold, ff_hot | -23.821 | -23.82 | -17.379 | at most -6 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| power: supply power at typical | tt | 26.924 | 26.92 | 26.924 | at most 30 | mW | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_iip3: model IIP3 from one-tone K1, K3, K5 against the transistor two-tone IIP3 | tt, ss_cold, ff_hot | 0.028472 | 0.04327 | 1.7739 | at most 2 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| startup: reference and both follower gate biases within 2% of final after VDD crosses 1.62 V, ramps of 1 us and 1 ms | tt, ss_cold, ff_hot; tramp 1e-06 s, 0.001 s | 0 | 0 to 1.802 | 2.6289 | at most 10 | us | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable at the ports | tt, ss_cold, ff_hot | 1.0664 | 1.089 | 1.1106 | at least 1 |  | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| quiet: rf_out peak-to-peak with no input after start-up: no self-oscillation | tt, ss_cold, ff_hot | 1.2802e-05 | 3.091e-05 | 3.0911e-05 | at most 1 | mV | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| function: whole circuit, every block as transistors: transient gain at -30 dBm per tone | tt, ss_cold, ff_hot | 11.627 | 13.27 | 13.273 | at least 9 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| function_poweron: whole circuit from power-on: two-tone IIP3 in the same run | tt | 6.2884 | 6.288 | 6.2884 | at least -8 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| iip3_stretch: stretch: IIP3 at least -3 dBm | tt, ss_cold, ff_hot | 4.0273 | 4.479 | 6.9965 | at least -3 | dBm | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
+| im3_improvement_stretch: stretch: IM3 improvement at least 10 dB at typical | tt | 13.62 | 13.62 | 13.62 | at least 10 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic (stretch) |
+| replica_ratio: 2.5 I(M5c)/I(M5) within 3% of 1 by .op, from ammeters on the drains of M5 (vdd_aux) and of its copy M5c (vdd_rep): M5 carries 2.5 times its copy's current when the copy sits at M5's terminal voltages | tt, ss_cold, ff_hot | 0.11748 | 0.1175 | 1.7897 | at most 3 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| loop_stability: overshoot of the step responses of the two replica loops and the law's reference loop (20 % is a phase margin near 48 degrees) | tt, ss_cold, ff_hot | 1.4082 | 6.491 | 6.8891 | at most 20 | % | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| nf_ss_hot_low_supply: noise figure at ss, 1.62 V, 85 C, res and cap high, worst over 2.40 to 2.48 GHz | ss_cold; temp 85 C | 4.4501 |  | 4.4501 | at most 5 | dB | extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_gain: small-signal gain \|K1\| of the one-tone fit at 2.44 GHz, from the model bench, bounded by the S21 limit | tt, ss_cold, ff_hot | 11.641 | 13.27 | 13.27 | at least 9 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_settled: the transistors' two-tone IIP3 in the model bench over 100 to 150 ns against 150 to 200 ns, the window that model_iip3 reads: the biases have followed the tones | tt, ss_cold, ff_hot | 0.0003812 | 0.0008427 | 0.0014245 | at most 0.2 | dB | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
+| model_onetone_iip3: IIP3 at -30 dBm per tone estimated from the one-tone K1 to K9, fitted up to the level where the gain has moved 1 % (the sweep extended to -13 dBm at most), from the model bench, bounded by the IIP3 limit | tt, ss_cold, ff_hot | 3.7896 | 4.572 | 8.7746 | at least -8 | dBm | model fitted to extracted (capacitance only) lna_core, ds_out, ds_bias; schematic cgm_ref | met on the schematic |
 
 The verdict of that run was SIGNOFF PASS. The three block configurations passed DRC, LVS and
 their own rows, both planted circuit faults and both layout faults were caught, and the crossing
-configuration (`signoff/lna_crossing.toml`) read 9.16 dB of IM3 improvement at ff, 27 C, 1.8 V
-with resistors and capacitors high, and 9.17, 10.58 and 18.66 dB at ff, -40 C with them low at
-1.62, 1.8 and 1.98 V, against the specification's 6 dB, and the model within 1.64 dB of the
-transistors at ss, 1.8 V, -40 C with high passives and 0.26 dB at ff, 1.98 V, -40 C with low
+configuration (`signoff/lna_crossing.toml`) read 9.13 dB of IM3 improvement at ff, 27 C, 1.8 V
+with resistors and capacitors high, and 9.28, 10.66 and 18.73 dB at ff, -40 C with them low at
+1.62, 1.8 and 1.98 V, against the specification's 6 dB, and the model within 0.35 dB of the
+transistors at ss, 1.8 V, -40 C with high passives and 0.47 dB at ff, 1.98 V, -40 C with low
 passives, against its 2 dB. The power-on row
 runs the supply ramp at the solver's own steps and hands its node voltages on to a 4 ps two-tone
 transient (`tiltproof/handoff.py`); on the circuit of 2026-12-25 00:30 UTC it agreed within 0.01 dB
@@ -175,37 +176,37 @@ moves less than 0.05 dB even at -13 dBm (a cubic part above about +9 dBm IIP3).
 
 The model bench (`python3 -m tiltproof.modelbench`, in `signoff/lna_shared.toml`) makes this sweep on the
 transistors at each corner, fits it, and runs the fitted Verilog-A model and the transistors
-through the same two-tone transient at -30 dBm per tone and 2 ps steps, read over 10 to 60 ns.
-From the clean-clone CI run of commit 260d5bc, 2026-12-26 12:10 to 13:07 UTC (lna_core, ds_out
-and ds_bias extracted with capacitance only, cgm_ref schematic; every figure below comes from the
-model bench's printed figures). At all three corners the sweep stopped at -17 dBm; the fit took its
-ten levels at tt and ff_hot and nine at ss_cold, whose gain had moved 1 % by -18 dBm. K3 and K5
-are the module's, held at -30 dBm per tone (below); "K1 and K3 alone" is the cubic intercept of
-the fit's own K3.
+through the same two tones at -30 dBm per tone and 2 ps steps. The module, which has no bias, is
+read over 10 to 60 ns. The transistors run for 200 ns and are read over 150 to 200 ns, once the
+biases have followed the tones; the row model_settled holds that read within 0.2 dB of the one
+over 100 to 150 ns. From the clean-clone CI run of commit a04ffa1, 2026-12-26 19:53 to 21:20 UTC
+(lna_core, ds_out and ds_bias extracted with capacitance only, cgm_ref schematic; every figure
+below comes from the model bench's printed figures). At all three corners the sweep stopped at
+-17 dBm; the fit took its ten levels at tt and ff_hot and nine at ss_cold, whose gain had moved
+1 % by -18 dBm. K3 and K5 are the module's, held at -30 dBm per tone (below); "K1 and K3 alone"
+is the cubic intercept of the fit's own K3.
 
 | corner | K1 | K3 (V^-2) | K5 (V^-4) | one-tone IIP3, K1 to K9 (dBm) | K1 and K3 alone (dBm) | model two-tone IIP3 (dBm) | transistor two-tone IIP3 (dBm) | one-tone less transistors (dB) | model less transistors (dB) | NF at 2.44 GHz, model / transistors (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.314 + 4.413j | -10.68 + 34.89j | -2823 - 39701j | +4.49 | +2.32 | +4.47 | +4.34 | +0.15 | +0.13 | 2.90 / 2.90 |
-| ss_cold | 3.025 + 2.328j | -6.89 - 21.12j | -10712 + 8185j | +3.83 | +3.43 | +3.80 | +3.82 | +0.01 | -0.01 | 3.04 / 3.04 |
-| ff_hot | -0.914 + 4.194j | 7.04 + 12.35j | 634 - 32426j | +8.89 | +6.00 | +8.84 | +7.16 | +1.73 | +1.69 | 3.02 / 3.02 |
+| tt | 1.305 + 4.419j | -10.58 + 34.42j | -2715 - 39473j | +4.57 | +2.38 | +4.55 | +4.51 | +0.07 | +0.04 | 2.91 / 2.91 |
+| ss_cold | 3.022 + 2.337j | -6.89 - 21.38j | -10704 + 8181j | +3.79 | +3.39 | +3.76 | +3.73 | +0.06 | +0.03 | 3.05 / 3.05 |
+| ff_hot | -0.922 + 4.195j | 7.22 + 12.21j | 653 - 32293j | +8.77 | +6.01 | +8.73 | +6.96 | +1.82 | +1.77 | 3.03 / 3.03 |
 
 The model stays within the specification's 2 dB at the three corners; the error is largest at
-ff_hot, where the transistors' lower and upper IM3 differ by 2.2 dB and a memoryless model gives
+ff_hot, where the transistors' lower and upper IM3 differ by 2.1 dB and a memoryless model gives
 both sides equal. The rows of `signoff/lna_crossing.toml` hold it at ss, 1.8 V, -40 C with high
-passives (1.64 dB) and ff, 1.98 V, -40 C with low passives (0.26 dB), in the same CI run. `make
-grid-model` runs the bench at each process with its passives at -40, 27 and 85 C and 1.62, 1.8 and
-1.98 V, and at both crossings of passives against transistors: all 33 points within 1.69 dB
-(`study/grid_model.md`, run of 2026-12-26 12:05 UTC). At 4 ps the transistors' read at ss, 85 C
-with high passives moved by 6 dB from one 50 ns window to the next, so the bench's two tones run
-at 2 ps (`doc/failures.md`).
-
-The bench reads the transistors in the first 60 ns. Under the tones the auxiliary loop follows
-the output's rise, and at ss, 1.8 V, -40 C with high passives the transistors' IIP3 falls from
-+12.68 dBm over 10 to 60 ns to +11.34 dBm over 410 to 460 ns of one run, still moving: there the
-model misses by 2.98 dB against that later read. The settled figure was not run
-(`signoff/pending`, model_iip3_settled). The bench took 207 to 244 CPU-s a corner at 4 ps in the
-clean-clone CI run of commit 672dd5c (`doc/cpu.md`), two ngspice runs at once for most of it; the
-2 ps two tones were not timed on their own.
+passives (0.35 dB) and ff, 1.98 V, -40 C with low passives (0.47 dB), in the same CI run.
+`make settled` (`study/settled.toml`) holds the model to the transistors over 950 to 1000 ns of a
+1 us run at ss, 1.8 V, -40 and 85 C with high passives; on the present circuit it has not been run
+to its end. Of the 33 points of `make grid-model` (`study/grid_model.md`, run of 2026-12-26
+12:05 UTC, on the circuit before the auxiliary loop sensed so_r, read over 10 to 60 ns), seven
+were run again on the present circuit with `signoff sim study/grid.toml model` (2026-12-26 19:31
+to 21:22 UTC): tt, -40 C at 1.62, 1.8 and 1.98 V 0.17, 0.16 and 0.00 dB; ss, 27 C, high passives
+at 1.8 V 1.08 dB; ss, 85 C, high passives at 1.98 V 0.69 dB; ss, 27 C, low passives at 1.62 V
+0.73 dB; ff, 85 C, low passives at 1.98 V (ff_hot) 1.77 dB. At 4 ps the transistors' read at ss,
+85 C with high passives moved by 6 dB from one 50 ns window to the next, so the bench's two tones
+run at 2 ps (`doc/failures.md`). The transistors' 200 ns of two tones took up to 26 minutes beside other runs
+(ff_hot, `signoff sim`, 2026-12-26 19:26 to 19:52 UTC); the bench was not timed alone.
 
 ![onetone](plots/onetone.png)
 
@@ -228,10 +229,11 @@ over the 33 points of `study/grid_model.md`). With K7 and K9 dropped instead, as
 them before, it read 5.27 dB above the transistors at ss, 1.8 V, -40 C with high passives, where
 K3 is near its null (`doc/failures.md`). The module holds near 2.44 GHz and near the tone level it
 was held at; it has no memory, so it gives equal lower and upper IM3 where the transistors differ
-(by 8.8 dB at ss, 1.8 V, -40 C), and it does not model the frequency response away from 2.44 GHz.
+(by 3.3 dB at ss, 1.8 V, -40 C), and it does not model the frequency response away from 2.44 GHz.
 
 Output and IM3 against input power per tone, two tones at 2.42 and 2.44 GHz (`make records`, run
-of 2026-12-26 10:25 UTC, `study/records.md`, extraction with capacitance only): the model fitted at
+of 2026-12-26 10:25 UTC on the circuit before the auxiliary loop sensed so_r, `study/records.md`,
+extraction with capacitance only): the model fitted at
 each corner as lines, the transistors' own two-tone runs at tt as points. Where the two tones'
 peaks stay inside the fitted range (up to about -23 dBm per tone) the model's output agrees with
 the transistors' to 0.01 dB and its IM3 is 0.8 dB high at -40 dBm and 0.3 dB low at -30 dBm per
@@ -288,13 +290,18 @@ with wire resistance beside them.
   (`doc/crossings.md`, run of 2026-12-26 02:08 UTC), and the auxiliary current rises 11 to 19 %
   (`study/grid.md`); a 1 ms ramp at ss, 27 C with low passives settles 8.39 us after the crossing,
   inside the 10 us row.
-- Mismatch: the worst of 30 samples at tt is 7.98 dB on the core extracted with capacitance only,
-  against an 8 dB target. Away from typical, mismatch can take a part under the specification's
+- Mismatch: the worst of 30 samples at tt is 7.21 dB (sample 14, clean-clone CI run of a04ffa1) on
+  the core extracted with capacitance only, against an 8 dB target. Away from typical, mismatch can take a part under the specification's
   6 dB: at ff, 27 C, 1.8 V with high passives (nominal 9.16 dB) 2 of 30 samples read 5.15 and
   5.60 dB (`signoff sim study/mismatch_records.toml twotone --corner ff_rchigh`, run of 2026-12-26
   03:23 to 04:12 UTC; 13 of 30 on the previous law, `study/mismatch_records.md`). The records at
   ss_cold and ff_hot are of the previous law and have not been rerun.
-- The replica ratio errs by 1.86 % at ff_hot against a 1 % target.
+- The replica ratio errs by 1.79 % at ff_hot against a 1 % target.
+- The records outside CI that this datasheet cites, except `make settled`, were made before the
+  auxiliary loop sensed so_r instead of so (`make grid`, `make grid-model`, `make crossings`,
+  `make compare`, `make records`, `make mismatch-records`, `make wire`; runs up to 2026-12-26 13:01
+  UTC) and have not been rerun; of `make grid-model`'s 33 points, seven were run again on the present
+  circuit (Behavioural model, above).
 - The model misses by 2.98 dB at ss, 1.8 V, -40 C with high passives against the transistors' read
   over 410 to 460 ns of one 2 ps run (hand run of 2026-12-26 12:06 to 13:01 UTC; `signoff/pending`,
   model_iip3_settled).
