@@ -302,6 +302,9 @@ with wire resistance beside them.
   `make compare`, `make records`, `make mismatch-records`, `make wire`; runs up to 2026-12-26 13:01
   UTC) and have not been rerun; of `make grid-model`'s 33 points, seven were run again on the present
   circuit (Behavioural model, above).
-- The model misses by 2.98 dB at ss, 1.8 V, -40 C with high passives against the transistors' read
-  over 410 to 460 ns of one 2 ps run (hand run of 2026-12-26 12:06 to 13:01 UTC; `signoff/pending`,
-  model_iip3_settled).
+- `make settled`, the model against the transistors over 950 to 1000 ns of a 1 us run, has not
+  been run to its end on the present circuit (`signoff/pending`). The bench's decks run by hand to
+  1 us at 3 ps, with the auxiliary loop's sense moved to so_r in lna_top while Rks and Cks were
+  still drawn, read the transistors at +13.24 dBm over 950 to 1000 ns at ss, 1.8 V, -40 C with
+  high passives (2026-12-26 18:13 to 19:04 UTC), 0.50 dB under the module's +13.74 dBm of the CI
+  run of a04ffa1.
