@@ -162,7 +162,9 @@ def ds_out():
     vc = (mx1 + mx2) / 2
     stack(b, vc - 0.8, 6.5, vc + 0.8, 11.9, "met4", "met5")
 
-    # so_r and so straps over the row; so_r on to M3c at the left, so on to Cout at the right
+    # so_r and so straps over the row; so_r on to M3c at the left, so on to Cout at the right. The
+    # so_r pin, which both replica loops sense, sits at the strap's far end from M3c: there it reads
+    # within 0.21 mV of M5's sources, where M3c's end read 0.8 to 0.9 mV above them (doc/paths.md)
     strap(b, -17.5, y_sr[0], xr + 0.5, y_sr[1], "met3", "met4")
     b.label("met3", "so_r", xr - 0.5, sum(y_sr) / 2)
     cout_x = 64.0

@@ -196,9 +196,10 @@ The model stays within the specification's 2 dB at the three corners; the error 
 ff_hot, where the transistors' lower and upper IM3 differ by 2.1 dB and a memoryless model gives
 both sides equal. The rows of `signoff/lna_crossing.toml` hold it at ss, 1.8 V, -40 C with high
 passives (0.35 dB) and ff, 1.98 V, -40 C with low passives (0.47 dB), in the same CI run.
-`make settled` (`study/settled.toml`) holds the model to the transistors over 950 to 1000 ns of a
-1 us run at ss, 1.8 V, -40 and 85 C with high passives; on the present circuit it has not been run
-to its end. Of the 33 points of `make grid-model` (`study/grid_model.md`, run of 2026-12-26
+Over 950 to 1000 ns of a 1 us run (`make settled`, `study/settled.toml`, run of 2026-12-26 19:30
+to 21:58 UTC) the model is 0.37 dB off at ss, 1.8 V, -40 C (module +13.74, transistors +13.37 dBm)
+and 1.51 dB at ss, 1.8 V, 85 C (+11.53 against +10.02 dBm), both with high passives; the last two
+windows agree within 0.001 dB. Of the 33 points of `make grid-model` (`study/grid_model.md`, run of 2026-12-26
 12:05 UTC, on the circuit before the auxiliary loop sensed so_r, read over 10 to 60 ns), seven
 were run again on the present circuit with `signoff sim study/grid.toml model` (2026-12-26 19:31
 to 21:22 UTC): tt, -40 C at 1.62, 1.8 and 1.98 V 0.17, 0.16 and 0.00 dB; ss, 27 C, high passives
@@ -302,9 +303,3 @@ with wire resistance beside them.
   `make compare`, `make records`, `make mismatch-records`, `make wire`; runs up to 2026-12-26 13:01
   UTC) and have not been rerun; of `make grid-model`'s 33 points, seven were run again on the present
   circuit (Behavioural model, above).
-- `make settled`, the model against the transistors over 950 to 1000 ns of a 1 us run, has not
-  been run to its end on the present circuit (`signoff/pending`). The bench's decks run by hand to
-  1 us at 3 ps, with the auxiliary loop's sense moved to so_r in lna_top while Rks and Cks were
-  still drawn, read the transistors at +13.24 dBm over 950 to 1000 ns at ss, 1.8 V, -40 C with
-  high passives (2026-12-26 18:13 to 19:04 UTC), 0.50 dB under the module's +13.74 dBm of the CI
-  run of a04ffa1.

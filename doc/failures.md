@@ -538,7 +538,9 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   the so_r pin sits at the strap's far end (`doc/paths.md`). The same decks on the new sense: +13.14
   dBm over 10 to 60 ns and +13.24 dBm over 950 to 1000 ns, vg_aux within 0.08 mV, IM3 -108.7 and
   -104.3 dBm. The model bench now reads the transistors over 150 to 200 ns and rows hold its last
-  two windows within 0.2 dB; `make settled` holds the model to the 950 to 1000 ns read. In the
+  two windows within 0.2 dB; `make settled` holds the model to the 950 to 1000 ns read: 0.37 dB
+  at ss, 1.8 V, -40 C and 1.51 dB at ss, 1.8 V, 85 C, high passives (run of 2026-12-26 19:30 to
+  21:58 UTC), where the old circuit was 3.05 dB off at -40 C by the hand run above. In the
   clean-clone CI run of a04ffa1 (2026-12-26 19:53 to 21:20 UTC) the model reads 0.04, 0.03 and
   1.77 dB off at tt, ss_cold and ff_hot, 0.35 dB at ss, 1.8 V, -40 C and 0.47 dB at ff, 1.98 V,
   -40 C, the two windows within 0.01 dB everywhere. Sensing so_r brings M3 against M3c into the
