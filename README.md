@@ -126,7 +126,9 @@ model_iip3 holds the two within 2 dB at the three corners, as do the rows of
 deepest, and `make settled` (`study/settled.toml`) holds them over 950 to 1000 ns of a 1 us run at
 ss, 1.8 V, -40 and 85 C (0.37 and 1.51 dB, run of 2026-12-26 19:30 to 21:58 UTC). `doc/datasheet.md` has the coefficients and errors at each corner,
 `study/grid_model.md` the module against the transistors at 33 points of process, temperature and
-supply (`make grid-model`), and `study/records.md` the model's records against the transistors.
+supply (`make grid-model`), and `study/records.md` the model's records against the transistors;
+both were made before the auxiliary loop sensed so_r and read the transistors over 10 to 60 ns,
+and the datasheet gives seven grid points run again since.
 
 ## Tracking bias against fixed gates
 
