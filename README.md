@@ -106,7 +106,9 @@ minutes and 190.0 CPU-minutes (2026-12-26 13:20 to 13:51 UTC). The run
 of a04ffa1 above, whose model bench runs the transistors' two tones for 200 ns in place of 60 ns
 (eight model bench runs, the planted fault mp1_finger_width's three among them), took 86.9 minutes
 and 403.7 CPU-minutes while two 1 us model benches (`make settled`) and four more shared the
-cores; it was not timed alone.
+cores. A clean clone of d43a34b (documents and the model bench's time-out changed since) then ran
+`.ci/run` in 67.8 minutes and 352.9 CPU-minutes (2026-12-26 21:28 to 22:36 UTC, the first half hour
+beside make settled's last two runs), every model figure as in the table.
 
 ## Model and production IIP3
 

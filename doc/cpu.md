@@ -38,7 +38,8 @@ so a run's CPU time is above what it takes alone. The crossing kept as a row
 
 The model bench has since run the transistors' two tones for 200 ns at 2 ps in place of 60 ns at
 4 ps. The clean-clone CI run of a04ffa1 (2026-12-26 19:53 to 21:20 UTC) took 86.9 minutes and 403.7
-CPU-minutes with other runs on the cores; it was not sampled, and no run alone has been timed since.
+CPU-minutes with other runs on the cores, and that of d43a34b 67.8 minutes and 352.9 CPU-minutes
+(21:28 to 22:36 UTC, two other runs on the cores for its first half hour); neither was sampled.
 
 The run before it, of 8b5587e (the same circuit; every figure of the LNA's values.csv equal),
 went 12:06 to 12:55 UTC with seven record runs beside it on the same cores and took 49.0 minutes
