@@ -213,7 +213,7 @@ resistance on lna_core and ds_out made one two-tone pair cost 3.2 times as much 
 | block | row of its own (wire resistance extracted) | drawn | matching |
 |---|---|---|---|
 | lna_core | noise figure of the core with its coils into the followers' input, at most 5 dB | M1 and M2 as 50 shared 3 um fingers, M1's gate contacted at both ends, src and tank on met3 and met4 straps across the row with the src pin at mid-row | M1 and M2 share their drain-source strips |
-| ds_out | the auxiliary follower's current against 2.5 times its copy's, within 3 % | M3 and M3c in two isolated p-wells side by side, M4 with M4c and Md4, M5 with M5c, M6 with M6c and Md6, Cout as four MIM units; vdd, so and vss on met3 and met4 straps | each original and its copy interleaved in one row of unit fingers on one source strap; so_r read at the far end of M4c's strap, within 0.21 mV of M5's sources at the three corners |
+| ds_out | the auxiliary follower's current against 2.5 times its copy's, within 3 % | M3 and M3c in two isolated p-wells side by side, M4 with M4c and Md4, M5 with M5c, M6 with M6c and Md6, Cout as four MIM units; vdd, so and vss on met3 and met4 straps | each original and its copy interleaved in one row of unit fingers on one source strap; so_r read at the far end of M4c's strap, within 0.21 mV of M5's sources at the three corners (`doc/paths.md`, run of 2026-12-26 19:05 UTC) |
 | ds_bias | auxiliary loop offset at most 1.5 mV, driving the output stage | 124 devices in two stacks of rows either side of a met3 channel, wide source tracks where a rail feeds a mirror | Ispec, law and trim units in one array with end dummies; OTA pair and followers in common centroid |
 
 ![lna_core](layout/lna_core.png)

@@ -538,7 +538,10 @@ Fix: a switched-off group's current is dumped to vss by a pfet gated by its trim
   the so_r pin sits at the strap's far end (`doc/paths.md`). The same decks on the new sense: +13.14
   dBm over 10 to 60 ns and +13.24 dBm over 950 to 1000 ns, vg_aux within 0.08 mV, IM3 -108.7 and
   -104.3 dBm. The model bench now reads the transistors over 150 to 200 ns and rows hold its last
-  two windows within 0.2 dB; `make settled` holds the model to the 950 to 1000 ns read: 0.37 dB
+  two windows within 0.2 dB. A cheaper read, the tones settled at 10 or 20 ps and handed on by
+  state to a 2 ps run, read +10.1 to +10.5 dBm against the fine run's +11.27 dBm and its biases
+  moved after the handover (hand runs of 2026-12-26 18:15 to 18:46 UTC), so it was not kept.
+  `make settled` holds the model to the 950 to 1000 ns read: 0.37 dB
   at ss, 1.8 V, -40 C and 1.51 dB at ss, 1.8 V, 85 C, high passives (run of 2026-12-26 19:30 to
   21:58 UTC), where the old circuit was 3.05 dB off at -40 C by the hand run above. In the
   clean-clone CI run of a04ffa1 (2026-12-26 19:53 to 21:20 UTC) the model reads 0.04, 0.03 and
